@@ -49,4 +49,7 @@ Bp3 pw_vrn 0 v=-v(vrn0)*i(vrn)
 Bp4 pw_vco 0 v=-v(vco0)*i(vco)
 Bp5 pw_vci 0 v=-v(vci0)*i(vci)
 Bp6 pw_ib 0 v=v(ibias)*10u
-.options klu
+* KLU and reltol 3e-3: at +0.5 FS, tt, 40 samples, reltol 3e-3 gave a mean level of 0.5000 and
+* 1e-3 gave 0.5071 (one code apart in 40), with 28% less CPU (9.7 against 13.4 CPU-minutes for
+* 50 cycles), which decides whether CI fits its time (README, doc/failures.md F-5)
+.options klu reltol=3e-3
