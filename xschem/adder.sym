@@ -1,0 +1,66 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 60 -20 60 240 {}
+L 4 60 240 -60 240 {}
+L 4 -60 240 -60 -20 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=XB_P dir=in}
+T {XB_P} -55 -6 0 0 0.12 0.12 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=XB_N dir=in}
+T {XB_N} -55 14 0 0 0.12 0.12 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=U1B_P dir=in}
+T {U1B_P} -55 34 0 0 0.12 0.12 {}
+L 4 -80 60 -60 60 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=U1B_N dir=in}
+T {U1B_N} -55 54 0 0 0.12 0.12 {}
+L 4 -80 80 -60 80 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=U2B_P dir=in}
+T {U2B_P} -55 74 0 0 0.12 0.12 {}
+L 4 -80 100 -60 100 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=U2B_N dir=in}
+T {U2B_N} -55 94 0 0 0.12 0.12 {}
+L 4 -80 120 -60 120 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=K1B_P dir=in}
+T {K1B_P} -55 114 0 0 0.12 0.12 {}
+L 4 -80 140 -60 140 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=K1B_N dir=in}
+T {K1B_N} -55 134 0 0 0.12 0.12 {}
+L 4 -80 160 -60 160 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=K2B_P dir=in}
+T {K2B_P} -55 154 0 0 0.12 0.12 {}
+L 4 -80 180 -60 180 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=K2B_N dir=in}
+T {K2B_N} -55 174 0 0 0.12 0.12 {}
+L 4 -80 200 -60 200 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=TOP dir=in}
+T {TOP} -55 194 0 0 0.12 0.12 {}
+L 4 -80 220 -60 220 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=CAL dir=in}
+T {CAL} -55 214 0 0 0.12 0.12 {}
+L 4 60 0 80 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=VCMI dir=inout}
+T {VCMI} 55 -6 0 1 0.12 0.12 {}
+L 4 60 20 80 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=CMP_P dir=out}
+T {CMP_P} 55 14 0 1 0.12 0.12 {}
+L 4 60 40 80 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=CMP_N dir=out}
+T {CMP_N} 55 34 0 1 0.12 0.12 {}
+L 4 60 60 80 60 {}
+B 5 77.5 57.5 82.5 62.5 {name=VDD dir=inout}
+T {VDD} 55 54 0 1 0.12 0.12 {}
+L 4 60 80 80 80 {}
+B 5 77.5 77.5 82.5 82.5 {name=VSS dir=inout}
+T {VSS} 55 74 0 1 0.12 0.12 {}
+T {@symname} -55 -40 0 0 0.15 0.15 {}
+T {@name} 0 -40 0 0 0.15 0.15 {}

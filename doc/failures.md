@@ -41,3 +41,58 @@ showed them (`signoff sim signoff/ambrez.toml BENCH --corner C` unless said othe
 - Fix: KLU and a 1 ns step in the long decks (about 330 points and 1,600 iterations a cycle). The
   remaining cost is the device count (about 2,000 MOSFETs with the kit's standard cells); the
   record lengths follow from it (README).
+
+## F-6: the OTA's gain and swing at slow_hot (ota_fc, bias_casc)
+- Seen: first cuts gave 38 dB (folding node in triode: the VB3 diode put it at 0.10-0.14 V, under the
+  sinks' Vdsat), then 46.5 dB (short input pair, sinks and cascodes), a 44 MHz loop at 160 uA, and a
+  swing of only +-0.30 V (the NMOS cascode in triode below 0.45 V out). Regular pfet_01v8 needed
+  Vsg 1.4 V at 5 uA/um, leaving no headroom at 1.62 V.
+- Fix: VB3 diode W=1 L=2.5 (folding node 0.17-0.23 V); input L=0.5, sinks and PMOS sources L=2, NMOS
+  cascode L=0.7; the OTA scaled to 200 uA; sinks twice as wide; every PMOS LVT. `stability` at
+  slow_hot: 58.9 dB, 52 MHz loop unity gain, 87.6 deg; swing +-0.40 V (a development bench).
+
+## F-7: the start-up bench's own slips (benches/startup.sp)
+- Seen: the reset switches' ports out of order (sw_n is A B EN VSS), `>` in an ngspice `let` taken as
+  output redirection, and supply currents judged on every sample, where each half period's
+  switching kicks exceed 1%.
+- Fix: ports in order, `gt` for the comparison, and the currents and CMs judged in the quiet 2 ns
+  before each sampling instant.
+
+## F-8: the trim's unit capacitor (trim4, comp_sa)
+- Seen: with the least MIM unit (1 um, 2.6 fF) the trim step came out 17-24 mV: the input pair must
+  stay small for the adder's attenuation and the decision time.
+- Fix: each trim unit is a switched PMOS gate capacitor (W=0.42 L=0.15, about 0.5 fF), a kit device;
+  the kit's MIM has no unit that small. Open: the step is 4.59 mV at slow_cold but 7.2 to 8.0 mV at
+  the other corners (it follows the input pair's overdrive), so the residual can reach +-4 mV there
+  (signoff/pending).
+
+## F-9: the comparator's offset followed its last decision (comp_sa)
+- Seen: a NOR SR latch straight on the StrongARM's outputs loaded them unequally, for 3-10 mV of
+  offset that depended on the previous decision; a W=4 L=0.35 input pair gave 12 mV sigma.
+- Fix: equal inverters, then a NAND latch; a W=6 L=0.5 pair and wider latch devices: about 8 mV
+  sigma at slow_cold (8 seeds, comparator alone).
+
+## F-10: calibration ran with the adder's short too weak (adder)
+- Seen: the W=0.5 CAL switch left 16 mV between the top plates at LATCH at slow_hot, so the search
+  ran biased; the trim bench's `cal_disagree` figure caught it.
+- Fix: W=3; the bench reads at most 0.003 mV across it.
+
+## F-11: the trim bench's decisions and its simulator tolerance (benches/trim.py)
+- Seen: at reltol 1e-3 the floating top plates moved by 0.8 mV; at 1e-4, fast_cold decisions were
+  non-monotonic within about +-1 mV. A `.noise` with LATCH held at DC read 6.9 mV (the comparator
+  latches at DC).
+- Fix: reltol 1e-4 (slow_cold and slow_hot consistent to 0.02 mV; fast_cold open); the noise is a
+  `.noise` of the input device at its integration bias, and says that it is an estimate.
+
+## F-12: the calibration logic's benches and flow (tb/, flow/)
+- Seen: every output X with RST_N low from time 0 (the reset reacts to an edge); gate-level outputs X
+  1 ns after RST_N fell (three cells of 1 ns unit delay); the flow's violation count read from a log
+  line that ends in a period; no 6_final.sdc without the GDS step.
+- Fix: power-up modelled as RST_N X then low; gates checked 10 ns after; violations read from the
+  router's metrics JSON; the project's SDC read back for timing.
+
+## F-13: the cal bench took 43 minutes a corner (benches/cal.py)
+- Seen: 34 s of CPU a cycle for the full quantizer in co-simulation, and bisections through the
+  shared quantizer costing 8 cycles a step.
+- Fix: one slice a comparator for the bisections (seven advance per deck), KLU, and RST_N released
+  at 0.5 us (the quantizer has no bias or CM loop to settle).
