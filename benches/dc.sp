@@ -17,5 +17,7 @@ Rin inn0 inn 100
 set wr_singlescale
 run
 wrdata bits.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
+* quit: in batch mode ngspice would otherwise run the .tran a second time (doc/failures.md, F-14)
+quit
 .endc
 .end

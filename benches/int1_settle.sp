@@ -95,5 +95,7 @@ meas tran t_last when err=0.6m cross=LAST from=$&t_from to=$&t_end
 let settle_ns = (t_last - t_step) * 1e9
 let step_v = u1_end - u1_before
 print u1_before u1_end step_v settle_ns
+* quit: in batch mode ngspice would otherwise run the .tran a second time (doc/failures.md, F-14)
+quit
 .endc
 .end

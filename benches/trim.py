@@ -115,16 +115,17 @@ class Bench:
             "Vcmo vcmo_s 0 %g" % VCMO, "Rcmo vcmo_s vcmo 10",
             "Vcmi vcmi_s 0 %g" % VCMI, "Rcmi vcmi_s vcmi 10",
             # The quantizer's phases as spice/clkgen.spice makes them from P1 P1D P2 P2D (its
-            # timing at tt in the lead's clkgen check: TRK falls 0.6 ns after P1D, SHARE rises
-            # 0.4 ns later, LATCH 0.6 ns after SHARE, both fall about 0.6 ns after P2D rises),
-            # driven through 200 ohm with 200 ps edges, every 50 ns. clkgen's own standard cells
-            # are simulated in the whole-modulator benches; here they cost three quarters of each
-            # decision's CPU, and this bench runs 100 samples of about 35 runs each.
-            "Vtop tops 0 pulse(0 {vdd} 0.3n 0.2n 0.2n 45.8n 50n)", "Rtop tops top 200",
+            # timing at tt in the lead's clkgen check: TOP falls with P1 and rises with P1D, TRK
+            # falls 0.6 ns after P1D, SHARE rises 0.4 ns later, LATCH 1.0 ns after SHARE, both fall
+            # about 0.6 ns after P2D rises), driven through 200 ohm with 200 ps edges, every 50 ns.
+            # clkgen's own standard cells are simulated in the whole-modulator benches; here they
+            # cost three quarters of each decision's CPU, and this bench runs 100 samples of about
+            # 35 runs each.
+            "Vtop tops 0 pulse(0 {vdd} 1.5n 0.2n 0.2n 44.6n 50n)", "Rtop tops top 200",
             "Vtrk trks 0 pulse(0 {vdd} 1.9n 0.2n 0.2n 45.5n 50n)", "Rtrk trks trk 200",
             "Vtrkb trkbs 0 pulse({vdd} 0 1.9n 0.2n 0.2n 45.5n 50n)", "Rtrkb trkbs trkb 200",
             "Vshr shares 0 pulse({vdd} 0 1.6n 0.2n 0.2n 46.2n 50n)", "Rshr shares share 200",
-            "Vlat latchs 0 pulse({vdd} 0 1.6n 0.2n 0.2n 46.8n 50n)", "Rlat latchs latch 200",
+            "Vlat latchs 0 pulse({vdd} 0 1.6n 0.2n 0.2n 47.2n 50n)", "Rlat latchs latch 200",
             # integrators at rest: u1 = u2 = 0 at VCMO, from the OTAs' outputs (100 ohm)
             "Ru1p vcmo_s u1p 100", "Ru1n vcmo_s u1n 100", "Ru2p vcmo_s u2p 100", "Ru2n vcmo_s u2n 100",
             "Rxp xps xp 100", "Rxn xns xn 100",
@@ -187,6 +188,8 @@ class Bench:
               ".tran 0.5n %.6g" % tstop,
               ".control", "set num_threads=1", "run",
               "wrdata %s %s" % (out, vecs),
+              # quit: in batch mode ngspice would otherwise run the .tran a second time (F-14)
+              "quit",
               ".endc", ".end"]
         deck = os.path.join(self.dir, "%s.sp" % tag)
         with open(deck, "w") as f:
@@ -284,7 +287,7 @@ def noise_sigma(bench, bias, tint):
          " nrs='0.29 / W' sa=0 sb=0 sd=0" % (model, w, l, nf),
          ".noise v(d) Vg dec 10 10meg 10g",
          ".control", "set num_threads=1", "run", "setplot noise1",
-         "wrdata %s inoise_spectrum" % out, ".endc", ".end"]
+         "wrdata %s inoise_spectrum" % out, "quit", ".endc", ".end"]
     deck = os.path.join(bench.dir, "noise.sp")
     with open(deck, "w") as f:
         f.write("\n".join(L) + "\n")

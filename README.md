@@ -26,7 +26,19 @@ log is the record that counts, and `signoff/pending` lists what is not met.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-RESULTS_TABLE
+| settling (row 1) | 40 ns | 11.9 (fast_cold) to 23.3 ns (slow_hot) | schematic | `signoff sim signoff/ambrez.toml int1_settle --corner C`, each corner |
+| offset after calibration (row 2) | 97 of 100 within +-3 mV, slow_cold | nominal: residual 0.17 mV (slow_cold), -0.93 mV (tt); 100 samples: see CI | schematic | `signoff sim signoff/ambrez.toml trim --corner C --samples 0` |
+| trim step (project rows) | 4.3 to 5.5 mV, each corner | 4.59 (slow_cold), 7.8 (tt): missed at three corners | schematic | same runs; helper runs at slow_hot 7.2, fast_cold 8.0 |
+| calibration cycles (row 3) | 128 | 30 (logic bench, co-simulation at tt); row open: residuals up to 3.96 mV at tt | transistors + logic | `signoff sim ... cal --corner tt` (first cut) |
+| SNDR, transistors (tt) | 38 dB | 37.27 dB before the quantizer's timing fix (F-15); after it: see CI | transistors | `signoff sim signoff/ambrez.toml sine --corner tt`, 512 samples, bin 7; ideal loop 41.86 dB |
+| power (row 6) | 6 mW | 0.95 mW | transistors | same sine run |
+| DC conversion (every corner) | 1% FS | 0.00% at -0.5, 0, +0.5 FS (slow_cold) | transistors | `signoff sim signoff/ambrez.toml dc --corner slow_cold` |
+| stability: integrator / resonator / CM | 60 / 60 / 45 deg | 82.2-89.0 / 77.9-83.2 / 81.2-84.4 deg over the four corners | schematic | `signoff sim ... stability --corner C` |
+| start-up | 10 us | 1.84 to 2.24 us | schematic | `signoff sim ... startup --corner C` |
+| switch transfer R.C (project row) | 1 ns | 0.36 ns (slow_cold) | schematic | `signoff sim ... switch --corner slow_cold` |
+| logic bench / reset test | 0 / 0 | 0 failures of 530 checks / 0 unknown outputs | RTL, gates | `make fsm_bench`, `make fsm_reset` |
+| flow: violations / setup / hold | 0 / >= 0 / >= 0 | 0 / 19.98 ns / 0.14 ns | routed, sky130hd | `flow/run.sh` |
+| model SNDR, mismatch loss, agreement (rows 4, 5, 7) | 38 dB, 0.5 dB, 1% | not built | model | signoff/pending |
 
 ## Using it
 
@@ -49,7 +61,14 @@ prints `signoff/pending`.
 
 ## CPU time
 
-CPU_TIME
+Measured on this machine (8 cores, ngspice 45, one thread a run), the whole modulator costs about
+12 s of CPU a clock cycle at tt with KLU and a 1 ns step (reltol 3e-3; 16 s at reltol 1e-3): 50
+cycles took 9.7 CPU-minutes (`signoff sim` of a 40-sample dc run, doc/failures.md F-5). That is five
+times the plan's estimate: about 1,250 MOSFETs (quantizer 564, first integrator 397, phase logic
+167) and 330 time points a cycle. So the sine record is 512 samples with its tone chosen by the
+ideal loop (DR-6: bin 7, 41.86 dB against 41.85 dB at 2^14 samples), about 270 cycles, about an
+hour; each DC input is its own run of 138 cycles (128 recorded), about half an hour; signoff runs
+them side by side. CI's log prints the time of each `signoff run`.
 
 ## Layout of the repository
 

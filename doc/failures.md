@@ -96,3 +96,22 @@ showed them (`signoff sim signoff/ambrez.toml BENCH --corner C` unless said othe
   shared quantizer costing 8 cycles a step.
 - Fix: one slice a comparator for the bisections (seven advance per deck), KLU, and RST_N released
   at 0.5 us (the quantizer has no bias or CM loop to settle).
+
+## F-14: every long deck ran its transient twice
+- Seen: the first sine run wrote its record at 18:55 and was still computing 20 minutes later; the
+  slow_cold DC runs hit their 60-minute limit after writing their results.
+- Cause: in batch mode ngspice runs the netlist's `.tran` again after a `.control` block that has
+  already run it.
+- Fix: `quit` at the end of those control blocks (sine, dc, int1_settle); the figures come from the
+  first run, as before.
+
+## F-15: the comparators decided against their inputs in the whole modulator
+- Seen: the first 512-sample sine at tt gave 37.27 dB against the ideal loop's 41.86 dB at the same
+  tone, with three times as many extreme codes. A 64-sample rerun with the adders' outputs saved
+  showed comparator 6 deciding high with -6 to -9 mV at its input, and comparator 3 low with
+  +5 mV; the adders' thresholds themselves were right (+-0.52 V for m = +-3).
+- Cause: clkgen's LATCH rose only about 0.45 ns after SHARE at tt, while the top plates were still
+  moving, and TOP reset the top plates from P2's rise while the comparators could still be deciding.
+  The trim bench, driving the phases itself with 0.6 ns between SHARE and LATCH, had not shown it.
+- Fix: LATCH four delay gates after SHARE (0.64 ns at tt, 1.0 ns at slow_hot), and TOP = P1.P1D +
+  P2.P2D, so the top plates are held again only from P2D (P1D); the trim bench's phases follow.
