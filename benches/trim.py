@@ -115,7 +115,7 @@ class Bench:
             "Vcmo vcmo_s 0 %g" % VCMO, "Rcmo vcmo_s vcmo 10",
             "Vcmi vcmi_s 0 %g" % VCMI, "Rcmi vcmi_s vcmi 10",
             # The quantizer's phases as spice/clkgen.spice makes them from P1 P1D P2 P2D (its
-            # timing at tt in the lead's clkgen check: TOP falls with P1 and rises with P1D, TRK
+            # timing at tt in a development check of clkgen (signoff sim of a scratch deck): TOP falls with P1 and rises with P1D, TRK
             # falls 0.6 ns after P1D, SHARE rises 0.4 ns later, LATCH 1.0 ns after SHARE, both fall
             # about 0.6 ns after P2D rises), driven through 200 ohm with 200 ps edges, every 50 ns.
             # clkgen's own standard cells are simulated in the whole-modulator benches; here they

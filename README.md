@@ -28,7 +28,7 @@ log is the record that counts, and `signoff/pending` lists what is not met.
 |---|---|---|---|---|
 | settling (row 1) | 40 ns | 11.9 (fast_cold) to 23.3 ns (slow_hot) | schematic | `signoff sim signoff/ambrez.toml int1_settle --corner C`, each corner |
 | offset after calibration (row 2) | 97 of 100 within +-3 mV, slow_cold | nominal: residual 0.17 mV (slow_cold), -0.93 mV (tt); 100 samples: see CI | schematic | `signoff sim signoff/ambrez.toml trim --corner C --samples 0` |
-| trim step (project rows) | 4.3 to 5.5 mV, each corner | 4.59 (slow_cold), 7.8 (tt): missed at three corners | schematic | same runs; helper runs at slow_hot 7.2, fast_cold 8.0 |
+| trim step (project rows) | 4.3 to 5.5 mV, each corner | 4.59 (slow_cold), 7.8 (tt), 7.2 (slow_hot), 8.0 (fast_cold): missed at three corners | schematic | the same command at each corner (first cut, before the phases' fix) |
 | calibration cycles (row 3) | 128 | 30 (logic bench, co-simulation at tt); row open: residuals up to 3.96 mV at tt | transistors + logic | `signoff sim ... cal --corner tt` (first cut) |
 | SNDR, transistors (tt) | 38 dB | 37.27 dB before the quantizer's timing fix (F-15); after it: see CI | transistors | `signoff sim signoff/ambrez.toml sine --corner tt`, 512 samples, bin 7; ideal loop 41.86 dB |
 | power (row 6) | 6 mW | 0.95 mW | transistors | same sine run |
