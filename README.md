@@ -27,11 +27,11 @@ log is the record that counts, and `signoff/pending` lists what is not met.
 | row | limit | figure | source | run |
 |---|---|---|---|---|
 | settling (row 1) | 40 ns | 11.9 (fast_cold) to 23.3 ns (slow_hot) | schematic | `signoff sim signoff/ambrez.toml int1_settle --corner C`, each corner |
-| offset after calibration (row 2) | 97 of 100 within +-3 mV, slow_cold | nominal: residual 0.17 mV (slow_cold), -0.93 mV (tt); 100 samples: see CI | schematic | `signoff sim signoff/ambrez.toml trim --corner C --samples 0` |
+| offset after calibration (row 2) | 97 of 100 within +-3 mV, slow_cold | 100 of 100 (residuals -2.55 to +2.81 mV); stretch +-2 mV: 88 of 100; spread before trim 9.09 mV sigma | schematic | `.ci/run` on a clean clone of commit 2c183b9, `signoff run` (its trim samples' logs) |
 | trim step (project rows) | 4.3 to 5.5 mV, each corner | 4.59 (slow_cold), 7.8 (tt), 7.2 (slow_hot), 8.0 (fast_cold): missed at three corners | schematic | the same command at each corner (first cut, before the phases' fix) |
 | calibration cycles (row 3) | 128 | 30 (logic bench, co-simulation at tt); row open: residuals up to 3.96 mV at tt | transistors + logic | `signoff sim ... cal --corner tt` (first cut) |
-| SNDR, transistors (tt) | 38 dB | 37.27 dB before the quantizer's timing fix (F-15); after it: see CI | transistors | `signoff sim signoff/ambrez.toml sine --corner tt`, 512 samples, bin 7; ideal loop 41.86 dB |
-| power (row 6) | 6 mW | 0.95 mW | transistors | same sine run |
+| SNDR, transistors (tt) | 38 dB | **37.09 dB, not met** (72 thermometer bubbles); 37.27 dB before the quantizer's timing change (F-15) | transistors | `signoff sim signoff/ambrez.toml sine --corner tt`, 512 samples, bin 7, at commit 2c183b9; the ideal loop gives 41.86 dB at that tone |
+| power (row 6) | 6 mW | 0.96 mW | transistors | same sine run |
 | DC conversion (every corner) | 1% FS | 0.00% at -0.5, 0, +0.5 FS (slow_cold) | transistors | `signoff sim signoff/ambrez.toml dc --corner slow_cold` |
 | stability: integrator / resonator / CM | 60 / 60 / 45 deg | 82.2-89.0 / 77.9-83.2 / 81.2-84.4 deg over the four corners | schematic | `signoff sim ... stability --corner C` |
 | start-up | 10 us | 1.84 to 2.24 us | schematic | `signoff sim ... startup --corner C` |

@@ -113,5 +113,11 @@ showed them (`signoff sim signoff/ambrez.toml BENCH --corner C` unless said othe
 - Cause: clkgen's LATCH rose only about 0.45 ns after SHARE at tt, while the top plates were still
   moving, and TOP reset the top plates from P2's rise while the comparators could still be deciding.
   The trim bench, driving the phases itself with 0.6 ns between SHARE and LATCH, had not shown it.
-- Fix: LATCH four delay gates after SHARE (0.64 ns at tt, 1.0 ns at slow_hot), and TOP = P1.P1D +
-  P2.P2D, so the top plates are held again only from P2D (P1D); the trim bench's phases follow.
+- Tried (attempt 1 of 3 on the SNDR row): LATCH four delay gates after SHARE (0.64 ns at tt, 1.0 ns at
+  slow_hot), and TOP = P1.P1D + P2.P2D, so the top plates are held again only from P2D (P1D); the
+  trim bench's phases follow.
+- Result: not mended. The 512-sample sine at tt gave 37.09 dB with 72 thermometer bubbles (the
+  first run had none). The cause is still open: the next step is to probe each comparator's inputs
+  and outputs through a decision in the whole quantizer (kickback onto the floating top plates,
+  about 170 mV differential as the latch regenerates, and the shared LATCH and TOP edges), against
+  the trim bench, where the same comparator decides within 1 mV.
