@@ -121,3 +121,7 @@ showed them (`signoff sim signoff/ambrez.toml BENCH --corner C` unless said othe
   and outputs through a decision in the whole quantizer (kickback onto the floating top plates,
   about 170 mV differential as the latch regenerates, and the shared LATCH and TOP edges), against
   the trim bench, where the same comparator decides within 1 mV.
+- A lead, from that run's output bits: 71 of the 72 bubbles follow the sampling instants at the end
+  of P1, none is mid-level when read, and the most frequent are comparator 0 low under 1 high and
+  5 low under 6 high. What differs between the two half periods has to be found (the phases' own
+  buffers, and which path's transfer and which resonator capacitor start as the comparators decide).
