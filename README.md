@@ -29,7 +29,7 @@ log is the record that counts, and `signoff/pending` lists what is not met.
 | settling (row 1) | 40 ns | 11.9 (fast_cold) to 23.3 ns (slow_hot) | schematic | `signoff sim signoff/ambrez.toml int1_settle --corner C`, each corner |
 | offset after calibration (row 2) | 97 of 100 within +-3 mV, slow_cold | 100 of 100 (residuals -2.55 to +2.81 mV); stretch +-2 mV: 88 of 100; spread before trim 9.09 mV sigma | schematic | `.ci/run` on a clean clone of commit 2c183b9, `signoff run` (its trim samples' logs) |
 | trim step (project rows) | 4.3 to 5.5 mV, each corner | 4.59 (slow_cold), 7.8 (tt), 7.2 (slow_hot), 8.0 (fast_cold): missed at three corners | schematic | the same command at each corner (first cut, before the phases' fix) |
-| calibration cycles (row 3) | 128 | 30 (logic bench, co-simulation at tt); row open: residuals up to 3.96 mV at tt | transistors + logic | `signoff sim ... cal --corner tt` (first cut) |
+| calibration cycles (row 3) | 128 | 30 (logic bench and co-simulation); row open: the residuals after calibration reach 8.31 mV (tt), 4.83 (slow_hot), 6.15 mV (slow_cold) | transistors + logic | `.ci/run` on a clean clone of commit 2c183b9 (cal's logs) |
 | SNDR, transistors (tt) | 38 dB | **37.09 dB, not met** (72 thermometer bubbles); 37.27 dB before the quantizer's timing change (F-15) | transistors | `signoff sim signoff/ambrez.toml sine --corner tt`, 512 samples, bin 7, at commit 2c183b9; the ideal loop gives 41.86 dB at that tone |
 | power (row 6) | 6 mW | 0.96 mW | transistors | same sine run |
 | DC conversion (every corner) | 1% FS | 0.00% at -0.5, 0, +0.5 FS (slow_cold) | transistors | `signoff sim signoff/ambrez.toml dc --corner slow_cold` |
