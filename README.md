@@ -32,7 +32,7 @@ log is the record that counts, and `signoff/pending` lists what is not met.
 | calibration cycles (row 3) | 128 | 30 (logic bench and co-simulation); row open: the residuals after calibration reach 8.31 mV (tt), 4.83 (slow_hot), 6.15 mV (slow_cold) | transistors + logic | `.ci/run` on a clean clone of commit 2c183b9 (cal's logs) |
 | SNDR, transistors (tt) | 38 dB | **37.09 dB, not met** (72 thermometer bubbles); 37.27 dB before the quantizer's timing change (F-15) | transistors | `signoff sim signoff/ambrez.toml sine --corner tt`, 512 samples, bin 7, at commit 2c183b9; the ideal loop gives 41.86 dB at that tone |
 | power (row 6) | 6 mW | 0.96 mW | transistors | same sine run |
-| DC conversion (every corner) | 1% FS | 0.00% at -0.5, 0, +0.5 FS (slow_cold) | transistors | `signoff sim signoff/ambrez.toml dc --corner slow_cold` |
+| DC conversion (every corner) | 1% FS | at most 0.11% at -0.5, 0, +0.5 FS at tt, slow_hot and slow_cold (fast_cold: see CI's log) | transistors | `.ci/run` on a clean clone of commit 2c183b9 (dc's post logs) |
 | stability: integrator / resonator / CM | 60 / 60 / 45 deg | 82.2-89.0 / 77.9-83.2 / 81.2-84.4 deg over the four corners | schematic | `signoff sim ... stability --corner C` |
 | start-up | 10 us | 1.84 to 2.24 us | schematic | `signoff sim ... startup --corner C` |
 | switch transfer R.C (project row) | 1 ns | 0.36 ns (slow_cold) | schematic | `signoff sim ... switch --corner slow_cold` |
