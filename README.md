@@ -26,16 +26,16 @@ log is the record that counts, and `signoff/pending` lists what is not met.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| settling (row 1) | 40 ns | 11.9 (fast_cold) to 23.3 ns (slow_hot) | schematic | `signoff sim signoff/ambrez.toml int1_settle --corner C`, each corner |
+| settling (row 1) | 40 ns | 12.0 (fast_cold), 17.0 (tt), 19.1 (slow_cold), 23.2 ns (slow_hot) | schematic | `.ci/run` on a clean clone of commit 2c183b9 (signoff run's logs) |
 | offset after calibration (row 2) | 97 of 100 within +-3 mV, slow_cold | 100 of 100 (residuals -2.55 to +2.81 mV); stretch +-2 mV: 88 of 100; spread before trim 9.09 mV sigma | schematic | `.ci/run` on a clean clone of commit 2c183b9, `signoff run` (its trim samples' logs) |
 | trim step (project rows) | 4.3 to 5.5 mV, each corner | 4.59 (slow_cold), 7.8 (tt), 7.2 (slow_hot), 8.0 (fast_cold): missed at three corners | schematic | the same command at each corner (first cut, before the phases' fix) |
 | calibration cycles (row 3) | 128 | 30 (logic bench and co-simulation); row open: the residuals after calibration reach 8.31 mV (tt), 4.83 (slow_hot), 6.15 mV (slow_cold) | transistors + logic | `.ci/run` on a clean clone of commit 2c183b9 (cal's logs) |
 | SNDR, transistors (tt) | 38 dB | **37.09 dB, not met** (72 thermometer bubbles); 37.27 dB before the quantizer's timing change (F-15) | transistors | `signoff sim signoff/ambrez.toml sine --corner tt`, 512 samples, bin 7, at commit 2c183b9; the ideal loop gives 41.86 dB at that tone |
 | power (row 6) | 6 mW | 0.96 mW | transistors | same sine run |
 | DC conversion (every corner) | 1% FS | at most 0.11% at -0.5, 0, +0.5 FS at tt, slow_hot and slow_cold (fast_cold: see CI's log) | transistors | `.ci/run` on a clean clone of commit 2c183b9 (dc's post logs) |
-| stability: integrator / resonator / CM | 60 / 60 / 45 deg | 82.2-89.0 / 77.9-83.2 / 81.2-84.4 deg over the four corners | schematic | `signoff sim ... stability --corner C` |
-| start-up | 10 us | 1.84 to 2.24 us | schematic | `signoff sim ... startup --corner C` |
-| switch transfer R.C (project row) | 1 ns | 0.36 ns (slow_cold) | schematic | `signoff sim ... switch --corner slow_cold` |
+| stability: integrator / resonator / CM | 60 / 60 / 45 deg | 82.2-89.0 / 77.9-83.2 / 81.2-84.4 deg over the four corners | schematic | `.ci/run` on a clean clone of commit 2c183b9 (signoff run's logs) |
+| start-up | 10 us | 1.84 to 2.24 us | schematic | `.ci/run` on a clean clone of commit 2c183b9 (signoff run's logs) |
+| switch transfer R.C (project row) | 1 ns | 0.36 ns (slow_cold), 0.33 ns (slow_hot) | schematic | `.ci/run` on a clean clone of commit 2c183b9 (signoff run's logs) |
 | logic bench / reset test | 0 / 0 | 0 failures of 530 checks / 0 unknown outputs | RTL, gates | `make fsm_bench`, `make fsm_reset` |
 | flow: violations / setup / hold | 0 / >= 0 / >= 0 | 0 / 19.98 ns / 0.14 ns | routed, sky130hd | `flow/run.sh` |
 | model SNDR, mismatch loss, agreement (rows 4, 5, 7) | 38 dB, 0.5 dB, 1% | not built | model | signoff/pending |
