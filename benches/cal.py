@@ -1,54 +1,57 @@
 #!/usr/bin/env python3
-"""cal: the calibration logic in co-simulation with the quantizer's transistor comparators.
+"""cal: the calibration logic in co-simulation with the shared quantizer's transistor comparators.
 
-A command bench (signoff runs it once a corner, from the project's root). It writes its ngspice
-decks in $SIGNOFF_DIR from $SIGNOFF_HEADER (models, corner) and $SIGNOFF_NETLIST (the leaf cells
-comp_sa, trim4, adder, sw_n, sw_p, sw_boot), runs them on one thread, and prints:
+A command bench (signoff runs it once a corner, from the project's root). It prints:
 
   code0 .. code6        each comparator's final trim code, read on the transistor side
-  residual0_mv ..       each comparator's trip point after calibration (final code, HALF and
-  residual6_mv          CAL low), referred to its adder's output, with its test offset in
+  residual0_mv ..       each comparator's trip point after calibration (final code held, HALF
+  residual6_mv          and CAL low), referred to its adder's output, with its test offset in
   residual_max_mv       the largest of their magnitudes
   codes_ok              1 if every residual is within $SIGNOFF_OFFSET_LIMIT_MV, else 0
   cycles                CLK rising edges from RST_N's release to CAL_DONE, printed ONLY when
                         codes_ok is 1, so that the calibration_cycles row fails otherwise
 
-The calibration deck: ambrez_cal (rtl/ambrez_cal.sv, compiled by `make logic` to
-build/cal/ambrez_cal.vvp) runs in Icarus through ngspice's d_cosim, between adc_bridges and
-dac_bridges; kit standard cells (sky130_fd_sc_hd, transistor level, powered from vdd) buffer
-every bridge output into the transistor world and every comparator output into its bridge.
-The quantizer is wired as at the top level: spice/clkgen.spice makes the phases, one
-spice/adder_sw.spice drives the bottom-plate busses of the seven adders, and comparator k
-(threshold m = k - 3, in units of Delta = 2 VR / 7) takes INP = CMP_N and INN = CMP_P. Its
-adder's threshold caps go: for m > 0, _P ones to RL and _N ones to RH (K1 for m = 1, K2 for
-m = 2, both for m = 3), unused ones to VCMO; mirrored for m < 0. The loop filter is not in
-this bench: u1 and u2 sit at VCMO, and x at VCM (differential zero), each through 100 ohm.
-Each comparator gets a known test offset: a bench source in series with its INN, so that its
-trip point seen from the adder moves by that much (TEST_OFFSETS_MV). RST_N is released at
-2 us; the phases, CLK and RST_N come through 200 ohm with 200 ps edges.
+The circuit: spice/quant.spice, the quantizer itself (seven adders, their shared bottom-plate
+switches and seven comparators), with spice/clkgen.spice making every phase from the bench's
+P1 P1D P2 P2D (200 ohm, 200 ps edges, 10 MHz). x comes through 100 ohm a side, u1 and u2 rest at
+VCMO through 100 ohm (the integrators are reset during calibration and held still here), the
+references through 10 ohm. Mismatch: the kit's, on, with one fixed seed a corner (SEEDS below;
+the run's header is signoff's with MC_MM_SWITCH=1 and that seed). Known test offsets of both
+signs: a source in series with each comparator's INN pin (TEST_OFFSETS_MV, as seen from the
+adder), in a copy of quant written to the run folder that differs from quant only by those
+seven sources.
 
-The residual: each comparator's trip point with its final code, found by bisection
-(meas.offset.bisect) on the differential input x through its adder's normal tracking and
-sharing (HALF = 0, CAL = 0, the codes driven as DC levels through 200 ohm). One short deck
-(170 ns) evaluates all seven comparators, each in a slice of its own (its own clkgen,
-adder_sw, adder and comparator, at its own x), so the seven bisections advance together, one
-deck a step. A slice's adder_sw drives one adder where the quantizer's drives seven: lighter
-busses, which settle sooner and leave the trip point as it is. At the bisected trip point, the
-residual is the differential CMP_N - CMP_P that the comparator sees (its adder's output,
-with the test offset), read as LATCH starts to rise, interpolated between the two
-evaluations that bracket it.
+The logic: ambrez_cal (rtl/ambrez_cal.sv, compiled by `make logic` to build/cal/ambrez_cal.vvp)
+in Icarus through ngspice's d_cosim. Its outputs (CAL, HALF, RST_INT, TRIM[27:0], CAL_DONE)
+come through dac_bridges (100 ps edges) and 200 ohm, as the logic's output cells would drive
+them; each comparator's OUTP is loaded by one kit inverter (the logic's input flip-flop) and
+read by an adc_bridge. CLK rises 75 ns into each period; RST_N is released at 0.1 us.
+
+The residuals, in the same run (meas.offset.Session: the bench's x follows the decisions):
+once CAL_DONE is high, the logic holds the final codes and has let HALF and CAL fall, and x
+moves as a staircase through the quantizer's normal tracking and sharing, u1 and u2 at rest:
+for each comparator k in turn, a bisection of its trip point about its threshold (k - 3) Delta
+(meas.offset.trip_search, one decision a half period, the decision of comparator k), referred
+to its input by the adders' attenuation a (fitted to the top-plate differences that the
+comparators saw as they fired, against x): residual = a (x_trip - (k - 3) Delta). Where the
+bracket straddles +-$SIGNOFF_OFFSET_LIMIT_MV, the decision at the limit is made, so codes_ok
+comes from decisions. The brackets are 1 mV wide at the comparator's input. The kit's standard
+cells (clkgen's, the load inverters) are simulated with their parallel fingers merged into one
+instance each (meas.offset.merge_parallel; the same circuit at nominal).
 """
 import os
 import re
 import resource
-import subprocess
 import sys
-import threading
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+import numpy as np
+
+ROOT = Path(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, str(ROOT))
-from meas.offset import OffsetError, bisect  # noqa: E402  (the comp block's measurement code)
+from meas.offset import (OffsetError, Session, decode_decision, fit_attenuation,  # noqa: E402
+                         instance_line, instance_nets, merge_parallel, subckt_body, subckt_ports, tokens,
+                         trip_search, within)
 
 # Levels of the IP (architecture, section 2).
 VREFP, VREFN = 1.2, 0.6
@@ -58,20 +61,30 @@ DELTA = 2.0 * (VREFP - VREFN) / 7.0            # one LSB of the quantizer, diffe
 # The test's known offsets of the seven comparators, both signs (mV, as seen from the adder).
 TEST_OFFSETS_MV = [18.0, -12.0, 6.0, -18.0, 12.0, -6.0, 3.0]
 NCMP = 7
+# One fixed mismatch seed a corner.
+SEEDS = {"tt": 1101, "slow_hot": 1102, "slow_cold": 1103, "fast_cold": 1104}
 
 PERIOD = 100e-9                # the phases' period; CLK rises 75 ns into it
-T_RELEASE = 0.5e-6             # RST_N rises here (the quantizer has no bias or CM loop to settle)
-CYCLES_FIRST = 32              # the calibration deck runs this many cycles past the release,
-CYCLES_LONG = 135              # and again this many if CAL_DONE has not risen by then
-BISECT_SPAN = 0.08             # bisection bracket on x: m Delta +- this (V, differential),
-                               # about +-20 mV at the comparator through the adder
-BISECT_STEPS = 7               # bracket 1.25 mV on x, about 0.3 mV at the comparator, where
-                               # the residual is then read by interpolation
-
+HALF_PERIOD = 50e-9
+T_SAMPLE0 = 47e-9              # the first sampling instant (P1D falls)
+T_READ = 20e-9                 # a decision is read this long after its sampling instant
+T_SET = 29.4e-9                # and x changes this long after it
+T_RELEASE = 0.1e-6             # RST_N rises here (the quantizer has no bias or CM loop to settle:
+                               # one period of decisions before it starts every latch from a decision)
+CYCLES_MAX = 40                # CAL_DONE must rise within this many cycles of the release
+A_PRIOR = 1 / 6.2              # the adders' attenuation aimed at (trim review, lead's decision)
+SPAN = 4e-3                    # first bisection bracket about the threshold, at the comparator
+RESOLUTION = 1e-3              # trip-point bracket at the comparator's input: with SPAN, the
+                               # bracket's ends fall on whole millivolts, so +-3 mV is decided
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# Simulator settings: benches/trim.py's reltol, chgtol and step ceiling, proven there by halving
+# (ngspice's default chgtol, 1e-14 C, left millivolts on the top plates in calibration mode), without
+# the trim bench's bypass (checked there only); the CAL_* variables exist for repeating the proof here.
+RELTOL = os.environ.get("CAL_RELTOL", "1e-3")
+TMAX = os.environ.get("CAL_TMAX", "1n")
+CHGTOL = os.environ.get("CAL_CHGTOL", "1e-16")
+LOGIC_OUTS = ["cal", "half", "rst_int"] + [f"trim{i}" for i in range(27, -1, -1)] + ["cal_done"]
 
-
-CPU_SECONDS = {}               # CPU time of each ngspice run, reported (DR-9)
 
 
 class BenchError(Exception):
@@ -85,124 +98,185 @@ def env(name):
     return value
 
 
-def threshold_wiring(m):
-    """Bottom-plate nets of (K1B_P, K1B_N, K2B_P, K2B_N) for threshold m * Delta."""
-    if m == 0:
-        return ("vcmo", "vcmo", "vcmo", "vcmo")
-    p, n = ("rl", "rh") if m > 0 else ("rh", "rl")
-    k1 = (p, n) if abs(m) in (1, 3) else ("vcmo", "vcmo")
-    k2 = (p, n) if abs(m) in (2, 3) else ("vcmo", "vcmo")
-    return (k1[0], k1[1], k2[0], k2[1])
+def cpu_seconds():
+    a = resource.getrusage(resource.RUSAGE_SELF)
+    b = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return a.ru_utime + a.ru_stime + b.ru_utime + b.ru_stime
 
 
-def pulse(t_rise, t_fall, vdd):
-    """A phase of the 100 ns period: edges of 200 ps starting at t_rise and t_fall (ns)."""
-    return (f"pulse(0 {vdd} {t_rise}n 200p 200p {t_fall - t_rise - 0.2:.1f}n 100n)")
+def mismatch_header(header, run_dir, seed):
+    """signoff's header with the kit's mismatch on and this corner's fixed seed."""
+    text = Path(header).read_text()
+    if not re.search(r"^\.param\s+MC_MM_SWITCH\s*=", text, re.M | re.I):
+        raise BenchError(f"{header} sets no MC_MM_SWITCH")
+    text = re.sub(r"^(\.param\s+MC_MM_SWITCH\s*=\s*)\S+", r"\g<1>1", text, flags=re.M | re.I)
+    if re.search(r"^\.options?\s+seed\s*=", text, re.M | re.I):
+        text = re.sub(r"^(\.options?\s+seed\s*=\s*)\S+", rf"\g<1>{seed}", text, flags=re.M | re.I)
+    else:
+        text += f"\n.option seed={seed}\n"
+    path = Path(run_dir) / "header_mismatch.spice"
+    path.write_text(f"* {header}, with mismatch on and seed {seed} (benches/cal.py)\n" + text)
+    return path
 
 
-def supply_lines(vdd, header, netlist):
-    """Models, cells, supply, references and the four phases, each through its impedance."""
-    pdk = env("PDK_ROOT")
-    return [
-        f".include {header}",
-        f".include {netlist}",
-        f".include {pdk}/{STDCELLS}",
-        f".include {ROOT}/spice/clkgen.spice",
-        f".include {ROOT}/spice/adder_sw.spice",
-        "* KLU: about twice as fast as ngspice's default solver on this netlist (doc/failures.md, F-5)",
-        ".options klu",
-        "* supply and references, through their source impedances (architecture, section 2)",
-        "vdd vdd 0 {vdd}",
-        f"vrefp vrefp_s 0 {VREFP}",
-        "rrefp vrefp_s vrefp 10",
-        f"vrefn vrefn_s 0 {VREFN}",
-        "rrefn vrefn_s vrefn 10",
-        f"vcmo vcmo_s 0 {VCMO}",
-        "rcmo vcmo_s vcmo 10",
-        f"vcmi vcmi_s 0 {VCMI}",
-        "rcmi vcmi_s vcmi 10",
-        "* the loop filter's outputs are held at their common mode (through 100 ohm each)",
-        f"vucm ucm 0 {VCMO}",
-        "* phases, 10 MHz, through 200 ohm (P1 0/46, P1D 1/47, P2 50/96, P2D 51/97 ns)",
-        f"vp1 p1_s 0 {pulse(0, 46, vdd)}",
-        "rp1 p1_s p1 200",
-        f"vp1d p1d_s 0 {pulse(1, 47, vdd)}",
-        "rp1d p1d_s p1d 200",
-        f"vp2 p2_s 0 {pulse(50, 96, vdd)}",
-        "rp2 p2_s p2 200",
-        f"vp2d p2d_s 0 {pulse(51, 97, vdd)}",
-        "rp2d p2d_s p2d 200",
+def stdcell_subset(run_dir, texts):
+    """The kit's standard cells that the circuit uses, copied into this run's folder."""
+    lib = Path(env("PDK_ROOT")) / STDCELLS
+    if not lib.is_file():
+        raise BenchError(f"missing the kit's standard cells {lib}")
+    text = lib.read_text()
+    used = set(c.lower() for c in re.findall(r"sky130_fd_sc_hd__\w+", "\n".join(texts)))
+    used.add("sky130_fd_sc_hd__inv_1")
+    out = []
+    for m in re.finditer(r"^\.subckt (sky130_fd_sc_hd__\w+) .*?^\.ends", text, re.S | re.M | re.I):
+        if m.group(1).lower() in used:
+            out.append(m.group(0))
+            used.discard(m.group(1).lower())
+    if used:
+        raise BenchError("standard cells not in the kit's library: " + " ".join(sorted(used)))
+    text, before, after = merge_parallel("\n".join(out))
+    path = Path(run_dir) / "stdcells.spice"
+    path.write_text(f"* from {lib}, parallel fingers merged (meas.offset.merge_parallel: {before} transistors"
+                    f" as {after})\n" + text + "\n")
+    return path
+
+
+class Quant:
+    """quant and clkgen read from the sources; comparator k is the one on D<k>."""
+
+    def __init__(self, netlist):
+        self.netlist = netlist
+        self.texts = [Path(netlist).read_text()]
+        for f in ("quant.spice", "adder_sw.spice", "clkgen.spice"):
+            p = ROOT / "spice" / f
+            if not p.is_file():
+                raise BenchError(f"missing {p}")
+            self.texts.append(p.read_text())
+        self.all = "\n".join(self.texts)
+        self.ports = subckt_ports(self.texts[1], "quant")
+        self.body = subckt_body(self.texts[1], "quant")
+        self.clkgen_ports = subckt_ports(self.texts[3], "clkgen")
+        self.comp_ports = subckt_ports(self.all, "comp_sa")
+        self.comps = {}
+        for ln in self.body:
+            if ln[0] in "xX" and [x for x in tokens(ln) if "=" not in x][-1].lower() == "comp_sa":
+                name, _, nets = instance_nets(ln, lambda c: subckt_ports(self.all, c))
+                m = re.match(r"d(\d)$", nets.get("OUTP", ""), re.I)
+                if not m:
+                    raise BenchError(f"quant: comparator {name}'s OUTP is not on a D<k> port")
+                self.comps[int(m.group(1))] = (name, nets, ln)
+        if sorted(self.comps) != list(range(NCMP)):
+            raise BenchError(f"quant holds comparators {sorted(self.comps)}, not 0..6")
+        self.clock_port = next((p for p in ("LATB", "LATCH", "CLK") if p in [q.upper() for q in self.comp_ports]), None)
+        if self.clock_port is None:
+            raise BenchError("comp_sa has no clock port (LATCH or LATB)")
+        self.fires_rising = self.clock_port != "LATB"
+
+    def copy_with_offsets(self):
+        """quant with a test-offset source in series with each comparator's INN pin."""
+        out = [f".subckt quant_cal {' '.join(self.ports)}"]
+        inns = {k: self.comps[k][1]["INN"] for k in self.comps}
+        for k, n in inns.items():
+            if n.upper() in [p.upper() for p in self.ports]:
+                raise BenchError(f"quant: comparator {k}'s INN is on a port ({n})")
+        for ln in self.body:
+            hit = [k for k in self.comps if ln is self.comps[k][2]]
+            if hit:
+                k = hit[0]
+                name, nets, _ = self.comps[k]
+                pins = dict(nets)
+                pins["INN"] = f"inn_t{k}"
+                out.append(instance_line(name, "comp_sa", self.comp_ports, pins))
+                out.append(f"* comparator {k}'s test offset: {TEST_OFFSETS_MV[k]:+.1f} mV as seen from the adder")
+                out.append(f"vtoff{k} inn_t{k} {nets['INN']} dc {TEST_OFFSETS_MV[k] * 1e-3:.6f}")
+                continue
+            out.append(ln)
+        out.append(".ends quant_cal")
+        return out
+
+
+def build_deck(q, run_dir, header, vdd, tstop):
+    lines_q = q.copy_with_offsets()
+    (Path(run_dir) / "quant_cal.spice").write_text(
+        "* quant (spice/quant.spice) with a test offset in series with each comparator's INN pin;"
+        " written by benches/cal.py\n" + "\n".join(lines_q) + "\n")
+    std = stdcell_subset(run_dir, q.texts)
+    nets = {p: ("0" if p.upper() == "VSS" else p.lower()) for p in q.ports + q.clkgen_ports}
+    L = [f"* cal: ambrez_cal (d_cosim, Icarus) with the quantizer, {env('SIGNOFF_CORNER')}",
+         f".include {header}",
+         f".include {q.netlist}",
+         f".include {ROOT}/spice/adder_sw.spice",
+         f".include {ROOT}/spice/clkgen.spice",
+         f".include {std}",
+         f".include {run_dir}/quant_cal.spice",
+         f".options method=gear reltol={RELTOL} chgtol={CHGTOL}",
+         "vdd vdd 0 {vdd}",
+         f"vrefp vrefp_s 0 {VREFP}", "rrefp vrefp_s vrefp 10",
+         f"vrefn vrefn_s 0 {VREFN}", "rrefn vrefn_s vrefn 10",
+         f"vcmo vcmo_s 0 {VCMO}", "rcmo vcmo_s vcmo 10",
+         f"vcmi vcmi_s 0 {VCMI}", "rcmi vcmi_s vcmi 10",
+         f"vcm vcm_s 0 {VCM}", "rcm vcm_s vcm 10",
+         "* the loop filter's outputs held at their common mode (through 100 ohm each)",
+         "ru1p vcmo_s u1p 100", "ru1n vcmo_s u1n 100", "ru2p vcmo_s u2p 100", "ru2n vcmo_s u2n 100",
+         "* x from the bench's program (external sources), through 100 ohm a side",
+         "vxp xp_s 0 dc 0 external", "rxp xp_s xp 100",
+         "vxn xn_s 0 dc 0 external", "rxn xn_s xn 100",
+         "* phases, 10 MHz, through 200 ohm with 200 ps edges (P1 0/46, P1D 1/47, P2 50/96, P2D 51/97 ns)"]
+    for p, (r, f) in {"p1": (0, 46), "p1d": (1, 47), "p2": (50, 96), "p2d": (51, 97)}.items():
+        L += [f"v{p} {p}_s 0 pulse(0 {{vdd}} {r}n 0.2n 0.2n {f - r - 0.2:.1f}n 100n)", f"r{p} {p}_s {p} 200"]
+    L.append(instance_line("xq", "quant_cal", q.ports, nets))
+    L.append(instance_line("xclk", "clkgen", q.clkgen_ports, nets))
+    cmps = " ".join(f"d{k}" for k in range(NCMP - 1, -1, -1))
+    dcmps = " ".join(f"cmp{k}_d" for k in range(NCMP - 1, -1, -1))
+    douts = " ".join(f"{o}_d" for o in LOGIC_OUTS)
+    aouts = " ".join(f"{o}_a" for o in LOGIC_OUTS)
+    L += [
+        "* CLK rises 75 ns into each period; RST_N rises at %.1f us; both through 200 ohm" % (T_RELEASE * 1e6),
+        f"vclk clk_s 0 pulse(0 {{vdd}} 75n 0.2n 0.2n 49.8n 100n)", "rclk clk_s clk 200",
+        f"vrst rst_s 0 pwl(0 0 {T_RELEASE * 1e9:.1f}n 0 {T_RELEASE * 1e9 + 0.2:.1f}n {{vdd}})",
+        "rrst rst_s rst_n 200",
+        "* the logic's input flip-flops as the comparators' loads",
     ]
-
-
-def front_lines(sfx):
-    """clkgen and adder_sw, with u1 and u2 at VCMO through 100 ohm and x from x_p<sfx>_s and
-    x_n<sfx>_s through 100 ohm. Nets take the suffix sfx."""
-    return [
-        f"ru1p{sfx} ucm u1p{sfx} 100",
-        f"ru1n{sfx} ucm u1n{sfx} 100",
-        f"ru2p{sfx} ucm u2p{sfx} 100",
-        f"ru2n{sfx} ucm u2n{sfx} 100",
-        f"rxp{sfx} x_p{sfx}_s xp{sfx} 100",
-        f"rxn{sfx} x_n{sfx}_s xn{sfx} 100",
-        f"xclk{sfx} p1 p1d p2 p2d top{sfx} trk{sfx} trkb{sfx} share{sfx} latch{sfx}"
-        f" p1b{sfx} p1db{sfx} p2b{sfx} p2db{sfx} vdd 0 clkgen",
-        f"xsw{sfx} xp{sfx} xn{sfx} u1p{sfx} u1n{sfx} u2p{sfx} u2n{sfx} vrefp vrefn vcmo"
-        f" trk{sfx} trkb{sfx} share{sfx} xb_p{sfx} xb_n{sfx} u1b_p{sfx} u1b_n{sfx} u2b_p{sfx}"
-        f" u2b_n{sfx} rh{sfx} rl{sfx} vdd 0 adder_sw",
+    L += [f"xld{k} d{k} 0 0 vdd vdd dl{k} sky130_fd_sc_hd__inv_1" for k in range(NCMP)]
+    L += [
+        "* bridges: one threshold at half the supply, 10 ps: an adc_bridge whose in_low is below",
+        "* in_high gives 'unknown' between them, and the logic took that step and the next as two",
+        "* CLK edges (26 cycles counted where the RTL takes 30). The logic's ports in the module's",
+        "* order (CLK RST_N CMP[6:0]; CAL HALF RST_INT TRIM[27:0] CAL_DONE), vectors MSB first",
+        f"aadc [clk rst_n {cmps}] [clk_d rst_n_d {dcmps}] bridge_in",
+        f".model bridge_in adc_bridge in_low={0.5 * vdd:.4f} in_high={0.5 * vdd:.4f}"
+        " rise_delay=10p fall_delay=10p",
+        "* delay: the logic's clock-to-output, about 1.4 ns at the flow's slow corner",
+        f"acal [clk_d rst_n_d {dcmps}] [{douts}] ucal",
+        '.model ucal d_cosim simulation="ivlng" sim_args=["ambrez_cal.vvp"] delay=1.4n',
+        f"adac [{douts}] [{aouts}] bridge_out",
+        f".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2:.3f}"
+        " t_rise=100p t_fall=100p",
+        "* the logic's outputs through 200 ohm (its output cells)",
     ]
-
-
-def comparator_lines(k, sfx):
-    """Comparator k with its adder (threshold m = k - 3) and its test offset, on the front of
-    suffix sfx. Its OUTP drives one kit buffer (outp<k>_b), the logic's input cell."""
-    m = k - 3
-    k1p, k1n, k2p, k2n = (n if n == "vcmo" else n + sfx for n in threshold_wiring(m))
-    t = [f"trim{4 * k + b}" for b in (3, 2, 1, 0)]
-    return [
-        f"* comparator {k}: threshold {m:+d} Delta; test offset {TEST_OFFSETS_MV[k]:+.1f} mV",
-        f"xadd{k} xb_p{sfx} xb_n{sfx} u1b_p{sfx} u1b_n{sfx} u2b_p{sfx} u2b_n{sfx}"
-        f" {k1p} {k1n} {k2p} {k2n} top{sfx} cal vcmi cmpp{k} cmpn{k} vdd 0 adder",
-        f"vtoff{k} inn{k} cmpp{k} dc {TEST_OFFSETS_MV[k] * 1e-3:.6f}",
-        f"xcmp{k} cmpn{k} inn{k} latch{sfx} {' '.join(t)} half outp{k} outn{k} vdd 0 comp_sa",
-        f"xbop{k} outp{k} 0 0 vdd vdd outp{k}_b sky130_fd_sc_hd__buf_2",
-    ]
-
-
-def spiceinit(run_dir):
-    (run_dir / ".spiceinit").write_text(
-        "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-
-
-def run_ngspice(run_dir, name, text):
-    deck = run_dir / f"{name}.sp"
-    log = run_dir / f"{name}.log"
-    deck.write_text(text)
-    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(log, "w") as f:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=f,
-                              stderr=subprocess.STDOUT)
-    CPU_SECONDS[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu0
-    out = log.read_text(errors="replace")
-    bad = [ln for ln in out.splitlines()
-           if re.match(r"\s*(error|fatal)", ln, re.I) or "failed!" in ln]
-    if proc.returncode != 0 or bad:
-        tail = "\n".join(bad[:5]) or "\n".join(out.splitlines()[-10:])
-        raise BenchError(f"ngspice failed on {deck.name} (exit {proc.returncode}):\n{tail}")
-    return out
-
-
-def read_values(out, names, where):
-    """The 'name = value' lines of a run for each of names; a missing one is an error."""
-    values = {}
-    for ln in out.splitlines():
-        mt = re.match(r"\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$", ln)
-        if mt and mt.group(1) in names:
-            values[mt.group(1)] = float(mt.group(2))
-    missing = [n for n in names if n not in values]
-    if missing:
-        raise BenchError(f"{where}: no value of {', '.join(missing[:6])}")
-    return values
+    L += [f"rlo_{o} {o}_a {o} 200" for o in LOGIC_OUTS]
+    L += ["* estimated wire loads (estimates): RST_INT runs to both integrators' reset switches,",
+          "* CAL_DONE to the output pin",
+          "cwrst rst_int 0 30f", "cwdone cal_done 0 10f"]
+    vec = {"clk": "clk", "rst_n": "rst_n", "cal_done": "cal_done", "cal": "cal", "half": "half"}
+    for i in range(28):
+        vec[f"trim{i}"] = f"trim{i}"
+    for k in range(NCMP):
+        name, nets_k, _ = q.comps[k]
+        inner = lambda n: n.lower() if n.upper() in [p.upper() for p in q.ports] else f"xq.{n.lower()}"
+        vec[f"outp{k}"] = inner(nets_k["OUTP"])
+        if "OUTN" in nets_k:
+            vec[f"outn{k}"] = inner(nets_k["OUTN"])
+        vec[f"plus{k}"] = inner(nets_k["INP"])
+        vec[f"minus{k}"] = inner(nets_k["INN"])
+    vec["latch"] = nets.get(q.comps[0][1][q.clock_port], q.comps[0][1][q.clock_port]).lower()
+    clk_net = q.comps[0][1][q.clock_port]
+    vec["latch"] = clk_net.lower() if clk_net.upper() in [p.upper() for p in q.ports] else f"xq.{clk_net.lower()}"
+    L += [".save " + " ".join(f"v({v})" for v in dict.fromkeys(vec.values())),
+          f".tran 0.1n {tstop:.6g} 0 {TMAX}", ".end"]
+    path = Path(run_dir) / "cal.sp"
+    path.write_text("\n".join(L) + "\n")
+    return path, vec
 
 
 def logic_level(v, vdd, what):
@@ -213,264 +287,9 @@ def logic_level(v, vdd, what):
     raise BenchError(f"{what} is at {v:.3f} V, not a logic level")
 
 
-def rising_crossings(t, v, level):
+def rising(t, v, level):
     return [t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
             for i in range(1, len(t)) if v[i - 1] < level <= v[i]]
-
-
-# ---------------------------------------------------------------------------------------------
-# Calibration deck: the logic in d_cosim with the quantizer.
-
-OUTS = ["cal", "half", "rst_int"] + [f"trim{i}" for i in range(27, -1, -1)] + ["cal_done"]
-
-
-def calibration_deck(vdd, header, netlist, t_stop):
-    lines = [f"* cal: ambrez_cal (d_cosim, Icarus) with the quantizer, {env('SIGNOFF_CORNER')}"]
-    lines += supply_lines(vdd, header, netlist)
-    lines += ["* the quantizer: one clkgen and one adder_sw for the seven adders"]
-    lines += front_lines("")
-    for k in range(NCMP):
-        lines += comparator_lines(k, "")
-    lines += [
-        "* x at VCM: differential zero",
-        f"vxp x_p_s 0 {VCM}",
-        f"vxn x_n_s 0 {VCM}",
-        "* CLK rises 75 ns into each period; RST_N rises at 0.5 us; both through 200 ohm",
-        f"vclk clk_s 0 {pulse(75, 125, vdd)}",
-        "rclk clk_s clk 200",
-        f"vrst rst_s 0 pwl(0 0 {T_RELEASE * 1e9:.1f}n 0 {T_RELEASE * 1e9 + 0.2:.1f}n {vdd})",
-        "rrst rst_s rst_n 200",
-        "* the logic's input cells",
-        "xbclk clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__buf_2",
-        "xbrst rst_n 0 0 vdd vdd rst_n_b sky130_fd_sc_hd__buf_2",
-    ]
-    cmps = " ".join(f"outp{k}_b" for k in range(NCMP - 1, -1, -1))
-    dcmps = " ".join(f"cmp{k}_d" for k in range(NCMP - 1, -1, -1))
-    douts = " ".join(f"{o}_d" for o in OUTS)
-    aouts = " ".join(f"{o}_a" for o in OUTS)
-    lines += [
-        "* bridges: thresholds at 40% and 60% of vdd, 10 ps; the logic's ports in the module's",
-        "* order (CLK RST_N CMP[6:0]; CAL HALF RST_INT TRIM[27:0] CAL_DONE), vectors MSB first",
-        f"aadc [clk_b rst_n_b {cmps}] [clk_d rst_n_d {dcmps}] bridge_in",
-        f".model bridge_in adc_bridge in_low={0.4 * vdd:.4f} in_high={0.6 * vdd:.4f}"
-        " rise_delay=10p fall_delay=10p",
-        "* delay: the logic's clock-to-output, about 1.4 ns at the flow's slow corner",
-        f"acal [clk_d rst_n_d {dcmps}] [{douts}] ucal",
-        '.model ucal d_cosim simulation="ivlng" sim_args=["ambrez_cal.vvp"] delay=1.4n',
-        f"adac [{douts}] [{aouts}] bridge_out",
-        f".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2:.3f}"
-        " t_rise=100p t_fall=100p",
-        "* the logic's output cells",
-    ]
-    lines += [f"xbo_{o} {o}_a 0 0 vdd vdd {o} sky130_fd_sc_hd__buf_2" for o in OUTS]
-    lines += [
-        "* estimated wire loads (ideal capacitors, estimates): RST_INT runs to both integrators'",
-        "* reset switches, CAL_DONE to the output pin",
-        "cwrst rst_int 0 30f",
-        "cwdone cal_done 0 10f",
-        ".control",
-        "save v(rst_n) v(clk) v(cal_done) v(cal) v(half) "
-        + " ".join(f"v(trim{i})" for i in range(28)),
-        f"tran 1n {t_stop * 1e9:.1f}n",
-        "wrdata cal_wave.txt v(rst_n) v(clk) v(cal_done)",
-        f"meas tran end_cal find v(cal) at={t_stop * 1e9 - 5:.1f}n",
-        f"meas tran end_half find v(half) at={t_stop * 1e9 - 5:.1f}n",
-        f"meas tran end_done find v(cal_done) at={t_stop * 1e9 - 5:.1f}n",
-    ]
-    lines += [f"meas tran end_trim{i} find v(trim{i}) at={t_stop * 1e9 - 5:.1f}n"
-              for i in range(28)]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def run_calibration(run_dir, vdd, header, netlist):
-    """Returns (codes, cycles); cycles is None if CAL_DONE never rose."""
-    for n_cycles in (CYCLES_FIRST, CYCLES_LONG):
-        t_stop = T_RELEASE + n_cycles * PERIOD
-        out = run_ngspice(run_dir, "cal_run", calibration_deck(vdd, header, netlist, t_stop))
-        CPU_SECONDS["cal_run_cycles"] = round(t_stop / PERIOD)
-        names = ["end_cal", "end_half", "end_done"] + [f"end_trim{i}" for i in range(28)]
-        v = read_values(out, names, "calibration deck")
-        t, rst, clk, done = read_wave(run_dir / "cal_wave.txt", 3)
-        rel = rising_crossings(t, rst, vdd / 2)
-        fin = [x for x in rising_crossings(t, done, vdd / 2) if rel and x > rel[0]]
-        if not rel:
-            raise BenchError("RST_N never rose in the calibration deck")
-        if not fin:
-            print(f"note: CAL_DONE had not risen {n_cycles} cycles after the release")
-            continue
-        edges = [x for x in rising_crossings(t, clk, vdd / 2) if rel[0] < x <= fin[0]]
-        if logic_level(v["end_done"], vdd, "CAL_DONE") != 1:
-            raise BenchError("CAL_DONE fell again after rising")
-        if logic_level(v["end_cal"], vdd, "CAL") or logic_level(v["end_half"], vdd, "HALF"):
-            raise BenchError("CAL or HALF still high after CAL_DONE")
-        bits = [logic_level(v[f"end_trim{i}"], vdd, f"TRIM[{i}]") for i in range(28)]
-        codes = [sum(bits[4 * k + b] << b for b in range(4)) for k in range(NCMP)]
-        return codes, len(edges)
-    return None, None
-
-
-def read_wave(path, n):
-    """wrdata's columns: (time, value) for each vector."""
-    if not path.exists():
-        raise BenchError(f"{path.name} was not written")
-    rows = []
-    for ln in path.read_text().splitlines():
-        f = ln.split()
-        if len(f) == 2 * n:
-            rows.append([float(x) for x in f])
-    if len(rows) < 10:
-        raise BenchError(f"{path.name} holds too few points")
-    cols = list(zip(*rows))
-    return [list(cols[0])] + [list(cols[2 * i + 1]) for i in range(n)]
-
-
-# ---------------------------------------------------------------------------------------------
-# Bisection decks: the final codes as DC levels, HALF = 0, CAL = 0; a slice per comparator.
-
-def bisection_deck(vdd, header, netlist, codes, xs):
-    """Each comparator k in a slice of its own: its clkgen, adder_sw, adder and comparator, with
-    its own input x = xs[k], held from the start. The slices share the supply, references and
-    phases. The decision at the end of P1 (147 ns, after one whole period of tracking and
-    sharing; P1's is the one the logic samples) is read at 170 ns, and the adder's output as
-    LATCH passes 10% of vdd on its way up before it."""
-    lines = [f"* cal bisection step, {env('SIGNOFF_CORNER')}: codes {codes}, HALF = CAL = 0"]
-    lines += supply_lines(vdd, header, netlist)
-    for k, x in enumerate(xs):
-        sfx = f"_{k}"
-        lines += [f"* slice {k}: x = {x * 1e3:+.3f} mV",
-                  f"vxp{sfx} x_p{sfx}_s 0 {VCM + x / 2:.6f}",
-                  f"vxn{sfx} x_n{sfx}_s 0 {VCM - x / 2:.6f}"]
-        lines += front_lines(sfx)
-        lines += comparator_lines(k, sfx)
-    lines += ["* the codes, CAL and HALF as DC levels through 200 ohm"]
-    levels = {"cal": 0, "half": 0}
-    for k, c in enumerate(codes):
-        for b in range(4):
-            levels[f"trim{4 * k + b}"] = (c >> b) & 1
-    for net, bit in levels.items():
-        lines += [f"v_{net} {net}_s 0 {vdd if bit else 0}", f"r_{net} {net}_s {net} 200"]
-    lines += [".control",
-              "save " + " ".join(f"v(latch_{k}) v(outp{k}) v(cmpp{k}) v(cmpn{k})"
-                                 for k in range(NCMP)),
-              "tran 1n 170n"]
-    for k in range(NCMP):
-        when = f"when v(latch_{k})={0.1 * vdd:.4f} rise=1 td=140n"
-        lines += [f"meas tran dec{k} find v(outp{k}) at=170n",
-                  f"meas tran vn{k} find v(cmpn{k}) {when}",
-                  f"meas tran vp{k} find v(cmpp{k}) {when}"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-class Lockstep:
-    """Runs the seven bisections together: each thread's decide(k, x) waits until every
-    thread still searching has asked, then one deck answers them all."""
-
-    def __init__(self, evaluate, fill):
-        self.evaluate = evaluate          # xs (list) -> [(decision, vin)]
-        self.fill = fill                  # x for a comparator that asks nothing this round
-        self.cv = threading.Condition()
-        self.active = set(range(NCMP))
-        self.pending = {}
-        self.results = {}
-        self.round = 0
-        self.error = None
-
-    def decide(self, k, x):
-        with self.cv:
-            self.pending[k] = x
-            my_round = self.round
-            self._run_if_ready()
-            while self.round == my_round and self.error is None:
-                self.cv.wait()
-            if self.error is not None:
-                raise BenchError("an earlier bisection deck failed")
-            return self.results[k]
-
-    def done(self, k):
-        with self.cv:
-            self.active.discard(k)
-            self._run_if_ready()
-
-    def _run_if_ready(self):
-        if not self.active or set(self.pending) != self.active:
-            return
-        xs = [self.pending.get(k, self.fill[k]) for k in range(NCMP)]
-        try:
-            self.results = dict(enumerate(self.evaluate(xs)))
-        except Exception as e:            # wakes every thread; main reports it
-            self.error = e
-        self.pending = {}
-        self.round += 1
-        self.cv.notify_all()
-
-
-def residuals(run_dir, vdd, header, netlist, codes):
-    """Trip point of each comparator with its final code: (x at the trip, residual in V)."""
-    count = [0]
-
-    def evaluate(xs):
-        count[0] += 1
-        out = run_ngspice(run_dir, f"bisect_{count[0]:02d}",
-                          bisection_deck(vdd, header, netlist, codes, xs))
-        names = [f"{q}{k}" for q in ("dec", "vn", "vp") for k in range(NCMP)]
-        v = read_values(out, names, f"bisection deck {count[0]}")
-        return [(logic_level(v[f"dec{k}"], vdd, f"OUTP of comparator {k}") == 1,
-                 v[f"vn{k}"] - v[f"vp{k}"]) for k in range(NCMP)]
-
-    centre = [(k - 3) * DELTA for k in range(NCMP)]
-    lo = [c - BISECT_SPAN for c in centre]
-    hi = [c + BISECT_SPAN for c in centre]
-    seen = [dict() for _ in range(NCMP)]
-    step = Lockstep(evaluate, centre)
-    trips = [None] * NCMP
-    errors = []
-
-    def search(k):
-        def decide(x):
-            d = step.decide(k, x)
-            seen[k][x] = d
-            return d[0]
-        try:
-            trips[k] = bisect(decide, lo[k], hi[k], BISECT_STEPS)
-        except OffsetError:
-            pass                          # not inside the bracket: reported below
-        except Exception as e:
-            errors.append(e)
-        finally:
-            step.done(k)
-
-    threads = [threading.Thread(target=search, args=(k,)) for k in range(NCMP)]
-    for th in threads:
-        th.start()
-    for th in threads:
-        th.join()
-    if step.error is not None:
-        raise step.error
-    if errors:
-        raise BenchError(f"bisection failed: {errors[0]}")
-
-    result = []
-    for k in range(NCMP):
-        falses = [x for x, d in seen[k].items() if not d[0]]
-        trues = [x for x, d in seen[k].items() if d[0]]
-        if trips[k] is None:
-            # bisect found the trip point outside the bracket (both ends decided alike).
-            # Report the adder's output at that end as a bound; it fails the limit.
-            x_end = lo[k] if seen[k][lo[k]][0] else hi[k]
-            bound = seen[k][x_end][1]
-            print(f"note: comparator {k}'s trip point lies outside x = {lo[k]:+.3f} .. "
-                  f"{hi[k]:+.3f} V; its residual is beyond {bound * 1e3:+.1f} mV")
-            result.append((None, bound))
-            continue
-        xa, xb = max(falses), min(trues)
-        if not xa < xb:
-            raise BenchError(f"comparator {k} is not monotonic in x: False at {xa}, True at {xb}")
-        x = min(max(trips[k], xa), xb)
-        va, vb = seen[k][xa][1], seen[k][xb][1]
-        result.append((x, va + (x - xa) / (xb - xa) * (vb - va)))
-    return result, count[0]
 
 
 def main():
@@ -478,9 +297,10 @@ def main():
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     vdd = float(env("SIGNOFF_VDD"))
-    limit_mv = float(env("SIGNOFF_OFFSET_LIMIT_MV"))
+    limit = float(env("SIGNOFF_OFFSET_LIMIT_MV")) * 1e-3
+    corner = env("SIGNOFF_CORNER")
     env("PDK_ROOT")
-
+    cpu0 = cpu_seconds()
     vvp = ROOT / "build" / "cal" / "ambrez_cal.vvp"
     rtl = ROOT / "rtl" / "ambrez_cal.sv"
     if not vvp.exists():
@@ -492,34 +312,114 @@ def main():
     if link.is_symlink() or link.exists():
         link.unlink()
     link.symlink_to(vvp)
-    spiceinit(run_dir)
+    seed = SEEDS.get(corner, 1100)
+    hdr = mismatch_header(header, run_dir, seed)
+    q = Quant(netlist)
+    n_cal = int((T_RELEASE + CYCLES_MAX * PERIOD) / HALF_PERIOD)
+    n_max = n_cal + NCMP * 14
+    tstop = T_SAMPLE0 + (n_max + 1) * HALF_PERIOD
+    deck, vec = build_deck(q, run_dir, hdr, vdd, tstop)
+    st = {"rec": {k: [] for k in ("time", "clk", "rst_n", "cal_done")}, "points": [], "n": 0}
 
-    codes, cycles = run_calibration(run_dir, vdd, header, netlist)
-    if codes is None:
-        print("CAL_DONE never rose; no codes, no cycles")
-        print("codes_ok = 0")
-        return 0
-    for k, c in enumerate(codes):
-        print(f"code{k} = {c}")
+    def program(ctl):
+        def step(x):
+            win = ctl.decide({"vxp": VCM + x / 2, "vxn": VCM - x / 2})
+            st["n"] += 1
+            t = win["time"]
+            last = st["rec"]["time"][-1] if st["rec"]["time"] else -1.0
+            sel = t > last
+            st["rec"]["time"].extend(t[sel])
+            for key in ("clk", "rst_n", "cal_done"):
+                st["rec"][key].extend(win[vec[key]][sel])
+            return win
 
-    res, n_decks = residuals(run_dir, vdd, header, netlist, codes)
-    worst = 0.0
-    for k, (x, r) in enumerate(res):
-        where = f"x trip {x * 1e3:+.2f} mV" if x is not None else "x trip outside the bracket"
-        print(f"note: comparator {k} (threshold {k - 3:+d} Delta, test offset "
-              f"{TEST_OFFSETS_MV[k]:+.1f} mV): code {codes[k]}, {where}")
+        # calibration: x at zero until CAL_DONE is high, then the codes
+        win = step(0.0)
+        while True:
+            done = win[vec["cal_done"]][-1]
+            if win["time"][-1] > T_RELEASE and done > 0.9 * vdd:
+                break
+            if st["n"] > n_cal:
+                raise BenchError(f"CAL_DONE had not risen {CYCLES_MAX} cycles after the release")
+            win = step(0.0)
+        bits = [logic_level(win[vec[f"trim{i}"]][-1], vdd, f"TRIM[{i}]") for i in range(28)]
+        if logic_level(win[vec["cal"]][-1], vdd, "CAL") or logic_level(win[vec["half"]][-1], vdd, "HALF"):
+            raise BenchError("CAL or HALF still high after CAL_DONE")
+        st["codes"] = [sum(bits[4 * k + b] << b for b in range(4)) for k in range(NCMP)]
+        win = step(0.0)            # one decision with the codes, CAL and HALF settled
+
+        # residuals: comparator k's trip point about (k - 3) Delta, one decision a half period
+        def atten():
+            try:
+                return fit_attenuation(st["points"], 1e-3)[0]
+            except OffsetError:
+                return A_PRIOR
+
+        st["trips"] = {}
+        for k in range(NCMP):
+            xk = (k - 3) * DELTA
+
+            def dec(x, k=k):
+                w = step(x)
+                up, vin, _, _ = decode_decision(w, vec["latch"], q.fires_rising, vec[f"outp{k}"], vec.get(f"outn{k}"),
+                                                vec[f"plus{k}"], vec[f"minus{k}"], vdd, w["time"][-1])
+                st["points"].append((x, vin, k))
+                return up
+            a = atten()
+            lo, hi = trip_search(dec, xk - SPAN / a, xk + SPAN / a, RESOLUTION / a)
+            a = atten()
+            for v in (-limit, limit):
+                xv = xk + v / a
+                if lo < xv < hi:
+                    if dec(xv):
+                        hi = xv
+                    else:
+                        lo = xv
+            st["trips"][k] = (lo, hi)
+            st.setdefault("a_levels", {})[k] = a     # the scale on which the limits were decided
+        return True
+
+    os.chdir(run_dir)
+    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
+    sess = Session(str(deck), {"vxp": VCM, "vxn": VCM}, list(dict.fromkeys(vec.values())),
+                   lambda k: T_SAMPLE0 + k * HALF_PERIOD, T_READ, T_SET, 0.2e-9,
+                   str(run_dir / "cal.log"))
+    try:
+        sess.run(program, tstop)
+    except OffsetError as e:
+        raise BenchError(str(e))
+
+    rec = {k: np.array(v) for k, v in st["rec"].items()}
+    rel = rising(rec["time"], rec["rst_n"], vdd / 2)
+    fin = [x for x in rising(rec["time"], rec["cal_done"], vdd / 2) if rel and x > rel[0]]
+    if not rel or not fin:
+        raise BenchError("no release of RST_N or no rise of CAL_DONE in the record")
+    cycles = len([x for x in rising(rec["time"], rec["clk"], vdd / 2) if rel[0] < x <= fin[0]])
+    print(f"note: RST_N released at {rel[0] * 1e9:.1f} ns, CAL_DONE rose at {fin[0] * 1e9:.1f} ns")
+    a, _, misfit = fit_attenuation(st["points"], 1e-3)
+    worst, ok = 0.0, True
+    for k in range(NCMP):
+        print(f"code{k} = {st['codes'][k]}")
+    for k in range(NCMP):
+        lo, hi = st["trips"][k]
+        xk = (k - 3) * DELTA
+        r_lo, r_hi = a * (lo - xk), a * (hi - xk)
+        r = 0.5 * (r_lo + r_hi)
+        print(f"note: comparator {k} (threshold {k - 3:+d} Delta, test offset {TEST_OFFSETS_MV[k]:+.1f} mV): "
+              f"code {st['codes'][k]}, trip point {r_lo * 1e3:+.3f} .. {r_hi * 1e3:+.3f} mV")
         print(f"residual{k}_mv = {r * 1e3:.3f}")
-        worst = max(worst, abs(r * 1e3))
-    print(f"residual_max_mv = {worst:.3f}")
-    print(f"note: residuals from {n_decks} bisection decks of {BISECT_STEPS} steps; "
-          f"limit {limit_mv} mV from the corner")
-    ok = all(x is not None for x, _ in res) and worst <= limit_mv
-    cal_cpu = CPU_SECONDS.get("cal_run", 0.0)
-    bis_cpu = sum(v for k, v in CPU_SECONDS.items() if k.startswith("bisect_"))
-    print(f"note: CPU time, one thread: calibration deck {cal_cpu:.0f} s "
-          f"({cal_cpu / CPU_SECONDS['cal_run_cycles']:.1f} s a clock cycle), "
-          f"bisection decks {bis_cpu:.0f} s in all")
+        worst = max(worst, abs(r))
+        # judged on the attenuation with which the limits' decisions were placed (the final fit moves
+        # it by a fraction of a percent, which could carry a limit decided at an end inside the
+        # bracket by microvolts; benches/trim.py met that in two samples)
+        a_k = st["a_levels"][k]
+        ok = within(a_k * (lo - xk), a_k * (hi - xk), limit) and ok
+    print(f"residual_max_mv = {worst * 1e3:.3f}")
+    cpu = cpu_seconds() - cpu0
+    print(f"note: corner {corner}, mismatch seed {seed}, adder attenuation {a:.4f} (fit misfit "
+          f"{misfit * 1e3:.3f} mV); {st['n']} half periods in one ngspice run, {cpu:.0f} s CPU")
     print(f"codes_ok = {1 if ok else 0}")
+    print(f"cpu_s = {cpu:.1f}")
     if ok:
         print(f"cycles = {cycles}")
     return 0
@@ -528,6 +428,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except BenchError as e:
+    except (BenchError, OffsetError) as e:
         print(f"cal: {e}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,7 @@
-* The bench around the whole ambrez (included by sine.sp and dc.sp): supply, references, bias,
-* phases and the calibration logic's outputs. Every source drives the IP through a real impedance
+* The bench around the whole ambrez (included by sine.sp, dc.sp and powerup.py's deck): supply,
+* references, bias, phases, the loads on DOUT and the power measures. The instance of ambrez and
+* what drives its calibration inputs are each deck's own: tied_logic.inc (sine, dc) or the logic
+* in co-simulation (powerup). Every source drives the IP through a real impedance
 * with real edges: phases through 200 ohm with 200 ps edges; references through 10 ohm; IBIAS
 * 10 uA from a current source (a high-impedance source, as the receiver's bias block).
 * P1 rises at 0 and falls at 46 ns, P1D 1/47, P2 50/96, P2D 51/97: sampling instants at
@@ -24,16 +26,6 @@ R1 p1s p1 200
 R2 p1ds p1d 200
 R3 p2s p2 200
 R4 p2ds p2d 200
-* The calibration logic's outputs once calibration has ended, in a circuit with no mismatch: every
-* code 8 (TRIM bit 3 high), CAL and HALF low. RST_INT is high for the first t_rst (the integrators
-* start from their reset states, as after CAL_DONE). The logic itself is simulated in the cal bench.
-Vrst rst0 0 pwl(0 {vdd} {t_rst} {vdd} {t_rst+0.2n} 0)
-Rrst rst0 rsts 200
-xrb rsts 0 0 vdd vdd rsti sky130_fd_sc_hd__buf_2
-xtie 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1
-xamb vdd 0 inp inn vrefp vrefn vcmo vcmi ibias p1 p1d p2 p2d lo lo rsti
-+ lo lo lo hi lo lo lo hi lo lo lo hi lo lo lo hi lo lo lo hi lo lo lo hi lo lo lo hi
-+ d0 d1 d2 d3 d4 d5 d6 ambrez
 * each DOUT bit loaded by the receiver's logic: a kit flip-flop's input, about 2 fF
 cl0 d0 0 2f
 cl1 d1 0 2f
@@ -49,7 +41,3 @@ Bp3 pw_vrn 0 v=-v(vrn0)*i(vrn)
 Bp4 pw_vco 0 v=-v(vco0)*i(vco)
 Bp5 pw_vci 0 v=-v(vci0)*i(vci)
 Bp6 pw_ib 0 v=v(ibias)*10u
-* KLU and reltol 3e-3: at +0.5 FS, tt, 40 samples, reltol 3e-3 gave a mean level of 0.5000 and
-* 1e-3 gave 0.5071 (one code apart in 40), with 28% less CPU (9.7 against 13.4 CPU-minutes for
-* 50 cycles), which decides whether CI fits its time (README, doc/failures.md F-5)
-.options klu reltol=3e-3

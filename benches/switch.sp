@@ -5,10 +5,12 @@
 *   sw_boot (input): 0.6, 0.9, 1.2 V (full-scale swing about VCM = 0.9 V)
 *   sw_n: VCMI 0.4 V, VCMO and VREFN 0.6 V, u1 and u2 up to 0.75 V
 *   sw_p: VREFP 1.2 V
-* The int1 top-plate switches are the sw_n device at W=4, the share switches at W=8: their
-* resistance is the unit's divided by the width ratio (same device, same L).
-* transfer_rc_ns = (Ron(top, W=4, at VCMI) + Ron(worst DAC unit switch) / 7) x 350 fF: the seven units
-* each have their own bottom-plate switch into 50 fF.
+* The int1 top-plate switches are the sw_n device at W=4, the share switches at W=8, int1's DAC rail
+* switches a PMOS of W=28 at VREFP (seven sw_p widths) and an NMOS of W=7 at VREFN (seven sw_n widths):
+* their resistance is the unit's divided by the width ratio (same device, same L).
+* transfer_rc_ns = (Ron(top, W=4, at VCMI) + Ron(worst DAC unit switch) / 7 + Ron(its rail switch)) x 350 fF:
+* the seven units each have their own bottom-plate switch into 50 fF, and each path and side's units reach
+* VREFP (VREFN) through one rail switch that carries all seven.
 .param ion=10u
 Vsup vdd 0 {vdd}
 Ven en0 0 pulse(0 {vdd} 10n 0.2n 0.2n 39.6n 100n)
@@ -17,15 +19,15 @@ Venb enb0 0 pulse({vdd} 0 10n 0.2n 0.2n 39.6n 100n)
 Renb enb0 enb 200
 * bootstrapped (input): each carries 10 uA into 350 fF, the load of one int1 path's seven units
 Vb0 ba0 0 dc 0.6
-xb0 ba0 bb0 en enb bg0 vdd 0 sw_boot
+xb0 ba0 bb0 en enb bg0 bw0 vdd 0 sw_boot
 Cb0 bb0 0 350f
 Ib0 bb0 0 {ion}
 Vb1 ba1 0 dc 0.9
-xb1 ba1 bb1 en enb bg1 vdd 0 sw_boot
+xb1 ba1 bb1 en enb bg1 bw1 vdd 0 sw_boot
 Cb1 bb1 0 350f
 Ib1 bb1 0 {ion}
 Vb2 ba2 0 dc 1.2
-xb2 ba2 bb2 en enb bg2 vdd 0 sw_boot
+xb2 ba2 bb2 en enb bg2 bw2 vdd 0 sw_boot
 Cb2 bb2 0 350f
 Ib2 bb2 0 {ion}
 * sw_n units at VCMI, VCMO/VREFN and the top of u1's swing
@@ -57,6 +59,6 @@ Ip0 pb0 0 {ion}
 .meas tran ron_boot_max_ohm param='max(max(ron_boot_0_ohm, ron_boot_1_ohm), ron_boot_2_ohm)'
 .meas tran ron_boot_min_ohm param='min(min(ron_boot_0_ohm, ron_boot_1_ohm), ron_boot_2_ohm)'
 .meas tran ron_n_max_ohm param='max(max(ron_n_0_ohm, ron_n_1_ohm), ron_n_2_ohm)'
-.meas tran transfer_rc_ns param='(ron_n_0_ohm/4 + max(ron_n_1_ohm, ron_p_vrefp_ohm)/7)*350e-15*1e9'
+.meas tran transfer_rc_ns param='(ron_n_0_ohm/4 + 2*max(ron_n_1_ohm, ron_p_vrefp_ohm)/7)*350e-15*1e9'
 .tran 0.1n 50n
 .end

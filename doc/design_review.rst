@@ -69,9 +69,9 @@ where that test is not built yet.
        bins and phases, so the transistor row would pass or fail by the tone's choice.
      - 1024 samples where CPU time allows; else 512 with the bin and phase chosen beforehand by
        the ideal loop (within 0.3 dB of its 2^14-sample value), its figure printed beside.
-     - ``sine`` (512 samples, bin 7, phase 0.3927 rad: the ideal loop gives 41.86 dB against
-       41.85 dB at 2^14; ``python3 -m meas.tone``) prints ``ideal_db`` beside ``sndr_db``;
-       tests/test_sndr.py.
+     - ``sine`` (512 samples, bin 7, phase 0.3927 rad, chosen with the loop started at the
+       record's first sample: 41.86 dB against 41.85 dB at 2^14) prints ``ideal_db``, which now
+       replays the bench's own start (FC-2); tests/test_sndr.py, tests/test_record.py.
    * - DR-7
      - low
      - A full-scale step from reset moves u1 by 0.6 V, beyond the OTA's +-0.4 V linear swing.
@@ -82,7 +82,9 @@ where that test is not built yet.
      - The plan's SNDR budget sums to 40.5 dB, and +-3 mV residual offsets take it to 39.5 dB.
      - Budget restated (DAC and settling at most -56 dBc each, noise about -72 dBFS); model
        target at least 40 dB at the worst corner.
-     - ``model`` (SNDR rows and stretch): not built yet (signoff/pending).
+     - ``model`` (benches/model.py: sndr_model, the 40 dB stretch and mismatch_loss at every
+       corner, parameters from its own block runs); a planted fault (the resonator's Ci at half its
+       side, tests/faults/res2_ci_half_side.patch) fails sndr_model.
    * - DR-9
      - medium
      - About 1,400 MOSFETs at 2.2 s a cycle: all transistor runs take over 125 CPU-minutes and
@@ -96,9 +98,10 @@ where that test is not built yet.
      - Calibration trims the comparators at a different common mode from conversion: the x and
        threshold branches drop the comparator inputs by 0.3(Ca+Ck)/Ctot at sharing, and a
        capacitive trim's effect scales with overdrive.
-     - CAL lets the adders track and share exactly as in conversion and shorts CMP_P to CMP_N,
-       so the comparator sees zero differential at the conversion CM; the trim bench bisects the
-       residual through the adder's normal sharing.
+     - CAL lets the adders track and share exactly as in conversion and shorts CMP_P to CMP_N
+       through the sharing; the short opens before the trim's charge arrives (the trim now sits on
+       the top plates, FC-8), so the comparator decides on its own offset and the trim at the
+       conversion CM; the trim bench bisects the residual through the adder's normal sharing.
      - ``trim`` (steps 2 and 3 run through ``adder`` with CAL as in the circuit).
    * - R2-2
      - high
@@ -113,4 +116,209 @@ where that test is not built yet.
        trim step grows with overdrive, largest at fast_cold.
      - Trim step measured, and capped, at every corner; the model is to draw its residual
        offsets from each corner's trim result.
-     - ``trim.step_mv`` at every corner (project rows). The model is not built yet.
+     - ``trimstep`` at every corner (project rows). The model draws its residual offsets uniform
+       within half of its own trim step (a capacitive estimate from the netlist, 4.76 to 4.99 mV
+       against trimstep's 4.45 to 4.70), not yet from the trim result (signoff/pending,
+       model_first_cut).
+
+Review of the first cut
+=======================
+
+After the first whole circuit landed it was reviewed as at a design review, by two reviewers who
+had no part in it (one on the circuit, one on verification and CPU), with a 32-cycle window of the
+sine deck probed at tt; its findings FC-1 to FC-11 are in the shared review. This table names the
+repair made for each and the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Repair
+     - Test or run that covers it
+   * - FC-1
+     - high
+     - Trapezoidal integration at reltol 3e-3 rang on the stiff switched nodes, and the
+       comparators regenerated on the ringing: 8 thermometer bubbles and 26 decisions against
+       inputs above 2 mV in 51 samples.
+     - Every whole-modulator deck (sine, dc, powerup) uses settings proven by a step-halving run
+       of the sine deck's window at tt: gear, reltol 1e-3, bypass, 1 ns step ceiling; the first
+       changed decision fell on a 0.36 mV input, a tie below the comparator's noise, and the
+       inputs agreed within 0.65 mV before it (doc/numerics.md). The trim and cal benches, whose
+       bisections resolve 0.1 mV on floating plates, add chgtol 1e-16, checked by halving there.
+     - ``make numerics`` (benches/numerics.py, its own configuration benches/numerics.toml, kept
+       out of CI), recorded in doc/numerics.md.
+   * - FC-2
+     - high
+     - The ideal figure beside the transistor SNDR ran the loop from a zero state at record
+       sample 0, while the bench recorded 16 samples after reset: 37.60 dB replayed exactly,
+       against 41.86 dB printed.
+     - RST_INT falls 1.5 ns after sampling instant n_start (36 in the sine deck, 1.8 us of reset; 24 in the dc deck), in the
+       gap before the next phase, so that sample is the first whose transfer reaches the
+       integrators; ``ideal_db`` replays the loop from zero states there (meas/loop.py
+       ``replay``). The CI record stays at 512 samples (bin 7, phase 0.3927 rad, chosen before the
+       first cut's transistor runs and not re-chosen): 1024 would take about 80 minutes of one
+       run (signoff/pending). ``make sine-long`` (2048 samples; tone chosen by ``python3 -m
+       meas.tone 2048 2`` before any run of it) is built, not run yet.
+     - ``sine`` (``ideal_db`` beside ``sndr_db``); tests/test_record.py (a record made by the
+       ideal loop from the deck's start reads as the ideal figure; the first cut's reference
+       differs by more than 1 dB).
+   * - FC-3
+     - high
+     - SPICE names are case-insensitive: int1's and res2's phase buffers drove nets (``p1``) that
+       were their own inputs (``P1``).
+     - The phase buffers moved into clkgen, which gives int1 and res2 their buffered phases
+       (PH1, PH1D, PH2, PH2D, PH1DB, PH2DB); the build fails on any two net names of one cell
+       that differ only in case.
+     - ``make netlists`` runs mk/netnames.py over every netlist; tests/test_netnames.py (a
+       colliding pair fails, a clean cell passes, an unreadable line fails).
+   * - FC-4
+     - high
+     - CI cost about 815 CPU-minutes and 140 minutes of wall time; the long runs started last.
+     - The lock's rows reordered (by its owner) so the long runs start first; ``-j`` at the core
+       count; the modulator cut from 1,267 to 853 MOSFETs (863 with F-28's calibration window; trim 294 to 112, DAC drive 182 to 28,
+       int1's and res2's phase buffers gone, comparator core 31 to 24; the plan's 800 is not met,
+       signoff/pending); about 9 s a clock cycle at tt and 8 s at fast_cold on the proven
+       settings; the trim bench about 50 s a sample (the first cut about 110 s), cal about 19
+       CPU-minutes a corner; each run's CPU listed from CI's log.
+       Since: clkgen's three strongest drivers as its own fingered devices (797 instances, within
+       the plan's 800), 1.25 us of reset in the dc deck, bypass in the trim bench; trtol 14, a
+       5 ns ceiling and trapezoidal dc were tried and rejected by step-halving (doc/numerics.md).
+       CI on a clean clone of commit 9e7cdd6 still took 134 minutes: about 8.8 s a clock cycle
+       against the plan's 6 s (signoff/pending, ci_time).
+     - CI's log (each ``signoff run``'s time); the README's CPU table.
+   * - FC-5
+     - high
+     - The trim bench did not calibrate as the circuit does (ideal phases at tt timing, a Python
+       rule replacing the decisions near the trip point).
+     - The trim bench runs clkgen and adder_sw themselves at its corner, the transistors'
+       calibration-mode decisions with seeded noise sized from .noise, and the residual through
+       the normal sharing; the six other adders' load on the shared nets is kit capacitors of
+       their series value. Two faults found after that were mended: the comparators were reset
+       before they had resolved in calibration at the cold corners, so the search ran on stale
+       decisions (doc/failures.md F-28: in calibration one decision a period, at P1D's fall, with
+       its window open until P1 rises), and the noise estimate took gm at a bias averaged over
+       the tail's turn-on, about four times too high (F-30); and half a trim step left too little
+       of the +-3 mV row (F-31: six MIM units a plate, 4.45 to 4.70 mV a step). Then 100 of 100
+       slow_cold samples within +-3 mV; the figures of CI's run are in the README.
+     - ``trim`` (offset row, 100 samples at slow_cold; its stretch and spread).
+   * - FC-6
+     - medium
+     - The stability and start-up benches simulated redrawn copies of the integrators.
+     - Both benches simulate the IP's own cells: stability (now benches/stability.py) copies
+       int1's and res2's netlists as built and only brings the OTAs' outputs out to its probe,
+       saying so in its header; start-up runs from the supply ramp (references ramping with it)
+       through RST_N's release and the logic's release of RST_INT, judging the input CMs too.
+     - ``stability``, ``startup`` at every corner.
+   * - FC-7
+     - medium
+     - The power figure clamped each source at zero, so a sign slip read 0 mW; the logic's power
+       was not counted.
+     - Signed sum of every source; the run fails if VDD's power is not positive; the
+       calibration logic's power added as a stated estimate (0.06 mW, from the kit's Liberty).
+     - ``sine`` (power row); tests/test_record.py (a swapped VDD sign and a missing source fail).
+   * - FC-8
+     - medium
+     - The trim step followed the input pair's overdrive: 4.6 mV at slow_cold, 7.2 to 8.0 mV
+       elsewhere.
+     - A new trim, reviewed as an architecture change (TR-1 to TR-6 and TR2-1 below): MOM units
+       on the adder's top plates, stepped by a 0.8 V reference difference after the sharing.
+       Later six MIM units a plate to VSS brought the step from 5.05-5.34 to 4.45-4.70 mV, so
+       that half a step leaves room in the +-3 mV row for what the shorted inputs cannot see
+       (doc/failures.md F-31).
+     - The project's trim-step rows at every corner; ``trim``; ``cal``.
+   * - FC-9
+     - medium
+     - At slow_hot a slow decision landed after the DAC had taken the stale bit, and TOP reset
+       the comparator's inputs while it decided; no break-before-make on D.
+     - int1's DAC enables are PH2D and PH1D gated by LATCH delayed one gate, so a path's DAC
+       takes its bit only once LATCH has fallen and the comparator's SR latch holds it; each
+       unit's gate follows its bit while the path's rails float (break-before-make on D); TOP
+       waits for LATCH too. The plan's "DAC ready 4 ns after the sampling instant" becomes about
+       5 ns; the settling row still holds at every corner.
+     - The project's timing row at every corner (``timing.dac_margin_ns``); ``dc`` at slow_hot.
+   * - FC-10
+     - medium
+     - The bootstrapped switch put about 2.4 to 3 V across some terminal pairs of 1.8 V devices.
+     - sw_boot rearranged (the cascode's gate on the boost capacitor's bottom plate, the boosted
+       NMOS in isolated p-wells; attempt 3: M11 holds G until NP falls, ENBD made from ENB and NX,
+       doc/failures.md F-20), the stress bench driven by clkgen itself: 1.65 to 1.83 V at three
+       corners, 2.005 V at fast_cold against the supply's maximum of 1.98 V (the kit's files state
+       no rating), on a phase pin driven by a kit buffer; unmet after three attempts
+       (signoff/pending).
+     - The project's stress row at every corner (``stress.vmax_v``).
+   * - FC-11
+     - medium
+     - The cal bench found residuals in isolated slices with ideal test offsets in series.
+     - Residuals found in the shared quantizer with the final codes held; seeded mismatch as well
+       as the known test offsets. With the calibration window of F-28 and the step of F-31 every
+       residual is within 2.5 mV at the four corners (30 cycles).
+     - ``cal`` at every corner.
+
+The new trim (FC-8): review of the architecture change
+======================================================
+
+The trim proposed for FC-8 was reviewed before it was built, by a reviewer who had no part in it,
+by reading, hand calculation and small runs of kit devices; the amended design was then reviewed
+again by another. Findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - TR-1
+     - high
+     - A single PMOS joining a trim unit to its moving net could not pass 0.6 V: at slow_cold bit
+       3's plate moved 17% of its step in 0.8 ns, the weights lost their binary ratio and the
+       span shrank to about +-6 mV.
+     - Each bit's bottom plate is driven by a stage whose PMOS pass only VREFP (1.2 V) and whose
+       NMOS pass only VCMI (0.4 V): every device at its own rail.
+     - The trim-step rows at every corner; ``trim`` at slow_cold.
+   * - TR-2
+     - medium
+     - With the comparator's evaluating input capacitance (about 25 fF a side) the proposed 0.6 V
+       step gave 3.97 to 4.23 mV, below 4.3 mV at every corner.
+     - The reference difference is 0.8 V (VREFP to VCMI); the comparator's input pair grew
+       (W=6, L=0.75, for its offset), which gave the top plates the load that a 10 fF MIM would
+       have: 4.98 to 5.29 mV at the four corners (``trimstep``, before the calibration-mode fix).
+     - The trim-step rows (``trim.step_mv``) at every corner.
+   * - TR-3
+     - medium
+     - With an input present during calibration, the short opened before the x nets had settled:
+       about 3 mV seen in calibration and not in conversion, at slow_hot.
+     - The short opens two stages after SHARE (RH/RL share switches W=16), the trim moves after
+       it: residue 0.12 mV (slow_hot) at x = 0, but 0.88 mV with x at +-0.5 of full scale
+       (signoff/pending).
+     - ``cal``; the timing bench's edge times at slow_hot.
+   * - TR-4
+     - low
+     - HALF as two units in series with a reset middle node gave 0.42 to 0.44 of a step, not 0.5.
+     - HALF is one identical unit moving by half the reference difference (0.4 V, VCMI to VSS) on
+       a net shared by the seven adders: s/2 by construction (not yet measured on transistors).
+     - ``trim`` (residual histogram and mean).
+   * - TR-5
+     - low
+     - With the proposed polarities code 8 injected one step.
+     - Selected (bit high) units move; code c moves c units against 8 fixed ones.
+     - ``trim``, ``cal`` (codes and residuals of known offsets of both signs); ``fsm_bench``.
+   * - TR-6
+     - low
+     - The kit's MOM subcircuit uses ``mult`` only for its mismatch: ``mult=8`` alone is one unit.
+     - Every MOM instance writes ``mult=k m=k``.
+     - The trim-step rows (a bit's weight shows in the step).
+   * - TR2-1
+     - high
+     - With SHD3 unbuffered and minimum NMOS, the trim's plates were still moving when LATCH rose
+       (code 15 read +38.7 mV where -34.1 mV was due).
+     - The trim's step (SHT) through a buf_16; each bit's stage scaled with its weight (plates
+       recover in about 6 ps); LATB waits for the bottom plates and for SHT; LATCH falls after the
+       next phase rises, and TRK, TOP and the DAC enables wait for it.
+     - The timing bench at every corner (decision done before LATCH falls; decision-to-DAC
+       margin); the trim-step rows.

@@ -43,7 +43,14 @@ def run(x, dac_sign=1.0, offsets=None):
     return codes
 
 
-def sine(samples, tone_bin, amplitude_dbfs=-3.0, phase=0.0):
-    """A coherent sine of tone_bin cycles in the record, at amplitude_dbfs of full scale (VR)."""
-    n = np.arange(samples)
+def sine(samples, tone_bin, amplitude_dbfs=-3.0, phase=0.0, lead=0):
+    """A coherent sine of tone_bin cycles in the record, at amplitude_dbfs of full scale (VR), with
+    phase at the record's first sample; lead > 0 prepends that many samples of the same sine."""
+    n = np.arange(-lead, samples)
     return 10 ** (amplitude_dbfs / 20.0) * np.sin(2 * np.pi * tone_bin * n / samples + phase)
+
+
+def replay(samples, tone_bin, amplitude_dbfs=-3.0, phase=0.0, lead=0):
+    """The record of a run that starts from zero states lead samples before its first recorded
+    sample (the sine deck's start from reset, design review FC-2): codes of the last samples."""
+    return run(sine(samples, tone_bin, amplitude_dbfs, phase, lead))[lead:]

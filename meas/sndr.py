@@ -1,7 +1,8 @@
 """SNDR of an ambrez output record: a coherent sine, bins up to the band edge, DC excluded.
 
 A record is a text file of one output code (0..7, comparators high) a line, after a header that
-states what the record should hold, so that a record cut short is caught:
+states what the record should hold, so that a record cut short is caught (a DC input's record, the
+real-number model's at row 7, says dc_fraction F in place of tone_bin; read_codes reads both):
 
     # ambrez output record
     # fs_hz 20000000
@@ -27,8 +28,10 @@ class RecordError(ValueError):
     """The record can't be measured: missing, cut short, garbled or inconsistent."""
 
 
-def read_record(path):
-    """(codes, header dict). Raises RecordError with the reason."""
+def read_codes(path):
+    """(codes, header dict) of any record, a sine's or a DC input's: one code 0..7 a line, the header's
+    fs_hz and samples, and its tone_bin (a sine) or dc_fraction (a DC input). Raises RecordError with
+    the reason."""
     try:
         text = open(path).read()
     except OSError as error:
@@ -50,18 +53,33 @@ def read_record(path):
         if not 0 <= code <= 7:
             raise RecordError(f"{path}, line {number}: code {code} is outside 0..7")
         codes.append(code)
-    for key in ("fs_hz", "samples", "tone_bin"):
+    for key in ("fs_hz", "samples"):
         if key not in header:
             raise RecordError(f"{path}: the header has no '{key}'")
+    if ("tone_bin" in header) == ("dc_fraction" in header):
+        raise RecordError(f"{path}: the header names neither or both of 'tone_bin' and 'dc_fraction'")
     try:
-        samples, tone_bin, fs_hz = int(header["samples"]), int(header["tone_bin"]), float(header["fs_hz"])
+        out = {"samples": int(header["samples"]), "fs_hz": float(header["fs_hz"])}
+        if "tone_bin" in header:
+            out["tone_bin"] = int(header["tone_bin"])
+        else:
+            out["dc_fraction"] = float(header["dc_fraction"])
     except ValueError:
-        raise RecordError(f"{path}: the header's samples, tone_bin or fs_hz is not a number") from None
-    if len(codes) != samples:
-        raise RecordError(f"{path}: {len(codes)} codes where the header says {samples}: the record is cut short or padded")
+        raise RecordError(f"{path}: the header's samples, fs_hz, tone_bin or dc_fraction is not a number") from None
+    if len(codes) != out["samples"]:
+        raise RecordError(f"{path}: {len(codes)} codes where the header says {out['samples']}: the record is cut short or padded")
+    return np.array(codes), out
+
+
+def read_record(path):
+    """(codes, header dict) of a sine's record. Raises RecordError with the reason."""
+    codes, header = read_codes(path)
+    if "tone_bin" not in header:
+        raise RecordError(f"{path}: the header has no 'tone_bin'")
+    samples, tone_bin = header["samples"], header["tone_bin"]
     if not 0 < tone_bin < samples // 2:
         raise RecordError(f"{path}: tone_bin {tone_bin} is outside the record's spectrum")
-    return np.array(codes), {"samples": samples, "tone_bin": tone_bin, "fs_hz": fs_hz}
+    return codes, header
 
 
 def sndr_db(codes, tone_bin, fs_hz=FS_HZ, band_hz=BAND_HZ):
@@ -69,9 +87,9 @@ def sndr_db(codes, tone_bin, fs_hz=FS_HZ, band_hz=BAND_HZ):
     return sndr_of_levels((2.0 * np.asarray(codes, dtype=float) - 7.0) / 7.0, tone_bin, fs_hz, band_hz)
 
 
-def sndr_of_levels(levels, tone_bin, fs_hz=FS_HZ, band_hz=BAND_HZ):
-    """SNDR over the bins 1..band (DC excluded), the tone's bin as signal, a coherent record
-    (no window: the tone falls on one bin)."""
+def band_powers(levels, tone_bin, fs_hz=FS_HZ, band_hz=BAND_HZ):
+    """(signal, noise) of a coherent record (no window: the tone falls on one bin): the tone's
+    bin, and the rest of the bins 1..band (DC excluded), each as the mean square per sample."""
     levels = np.asarray(levels, dtype=float)
     n = len(levels)
     spectrum = np.abs(np.fft.rfft(levels)) ** 2
@@ -80,10 +98,36 @@ def sndr_of_levels(levels, tone_bin, fs_hz=FS_HZ, band_hz=BAND_HZ):
         raise RecordError(f"tone bin {tone_bin} is not in the band (bins 1..{edge})")
     band = spectrum[1:edge + 1]
     signal = spectrum[tone_bin]
-    noise = band.sum() - signal
+    return signal / n ** 2, (band.sum() - signal) / n ** 2
+
+
+def sndr_of_levels(levels, tone_bin, fs_hz=FS_HZ, band_hz=BAND_HZ):
+    """SNDR over the bins 1..band (DC excluded), the tone's bin as signal, a coherent record."""
+    signal, noise = band_powers(levels, tone_bin, fs_hz, band_hz)
     if noise <= 0:
         return float("inf")
     return 10 * np.log10(signal / noise)
+
+
+def pooled_sndr_of_levels(records, fs_hz=FS_HZ, band_hz=BAND_HZ):
+    """SNDR of several records of one tone's amplitude, their signal and in-band noise each summed
+    over the records (design review CR-2: two 512-sample records from two start states give 1024
+    samples' statistics). records: [(levels, tone_bin), ...]."""
+    if not records:
+        raise RecordError("no record to pool")
+    signal = noise = 0.0
+    for levels, tone_bin in records:
+        s, n = band_powers(levels, tone_bin, fs_hz, band_hz)
+        signal, noise = signal + s, noise + n
+    if noise <= 0:
+        return float("inf")
+    return 10 * np.log10(signal / noise)
+
+
+def pooled_sndr_db(records, fs_hz=FS_HZ, band_hz=BAND_HZ):
+    """pooled_sndr_of_levels of records of output codes (0..7): [(codes, tone_bin), ...]."""
+    return pooled_sndr_of_levels([((2.0 * np.asarray(c, dtype=float) - 7.0) / 7.0, b) for c, b in records],
+                                 fs_hz, band_hz)
 
 
 def overload(codes, run_length=8):

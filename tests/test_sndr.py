@@ -73,3 +73,31 @@ def test_overload_picks_the_longest_extreme_run_in_either_order():
     assert sndr.overload([7] * 9 + [3] * 5 + [0] * 2) == (True, 9)
     assert sndr.overload([0] * 2 + [3] * 5 + [7] * 9) == (True, 9)
     assert sndr.overload([0, 7, 0, 7] * 5) == (False, 1)
+
+
+def _noisy_sine(n, tone_bin, amplitude, target_db, seed):
+    sigma = np.sqrt((amplitude ** 2 / 2) / 10 ** (target_db / 10) * 8)
+    rng = np.random.default_rng(seed)
+    return amplitude * np.sin(2 * np.pi * tone_bin * np.arange(n) / n + 0.3 * seed) + rng.normal(0, sigma, n)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_pooled_sndr_sums_noise_of_unequal_records_in_either_order(order):
+    """Two records of one amplitude at 30 and 40 dB: pooled, the noise powers add (10 + 1 parts of
+    the 40 dB record's), so 10 log10(2 / 1.1) + 30 = 32.6 dB, not the mean of the dB (35) nor the
+    better one; the order of the records does not matter."""
+    n, tone_bin, amplitude = 16384, 359, 0.7
+    recs = [(_noisy_sine(n, tone_bin, amplitude, 30.0, 3), tone_bin),
+            (_noisy_sine(n, tone_bin, amplitude, 40.0, 4), tone_bin)]
+    pooled = sndr.pooled_sndr_of_levels([recs[i] for i in order])
+    assert pooled == pytest.approx(30 + 10 * np.log10(2 / 1.1), abs=0.3)
+
+
+def test_pooled_sndr_of_one_record_is_its_own():
+    codes = loop.run(loop.sine(512, 7, -3.0, 0.392699))
+    assert sndr.pooled_sndr_db([(codes, 7)]) == pytest.approx(sndr.sndr_db(codes, 7), abs=1e-9)
+
+
+def test_pooled_sndr_of_no_record_fails():
+    with pytest.raises(sndr.RecordError):
+        sndr.pooled_sndr_db([])

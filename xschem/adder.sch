@@ -5,8 +5,9 @@ V {}
 S {}
 E {}
 T {adder: passive switched-capacitor adder of one comparator (Yavari et al., ISCAS 2006, passive adder).
-Per side Ca = 7 units from x, u1, u2; K1 = 2 units, K2 = 4 units (2/7 and 4/7 Ca) from the threshold nets.
-Top plates held at VCMI while TOP; CAL shorts CMP_P to CMP_N (calibration at the conversion CM).} -400 -400 0 0 0.2 0.2 {}
+Per side Ca = 7 units from x, u1, u2; K1 = 2 units, K2 = 4 units (2/7 and 4/7 Ca) from the threshold nets;
+trim4 adds the comparator's offset trim as charge on the same top plates. Top plates held at VCMI while TOP;
+CALS shorts CMP_P to CMP_N through the sharing in calibration, and opens before the trim's charge arrives.} -400 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CXBP_0 model=cap_mim_m3_1 W=1.05 L=1.05 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=CMP_P}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=XB_P}
@@ -228,7 +229,7 @@ C {devices/lab_pin.sym} 20 1770 0 0 {name=l109 lab=CMP_P}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l110 lab=VCMI}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l111 lab=TOP}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l112 lab=VSS}
-T {W=0.5 L=0.15 LVT: top-plate reset to VCMI, about 3 kohm x 90 fF, small for little charge injection} 60 1760 0 0 0.15 0.15 {}
+T {W=0.5 L=0.15 LVT: top-plate reset to VCMI, about 3 kohm x 130 fF, small for little charge injection} 60 1760 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1800 0 0 {name=MTN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 1770 0 0 {name=l113 lab=CMP_N}
 C {devices/lab_pin.sym} 520 1830 0 0 {name=l114 lab=VCMI}
@@ -238,18 +239,32 @@ T {W=0.5 L=0.15 LVT: matched to MTP} 560 1760 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1800 0 0 {name=MCAL L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1770 0 0 {name=l117 lab=CMP_P}
 C {devices/lab_pin.sym} 1020 1830 0 0 {name=l118 lab=CMP_N}
-C {devices/lab_pin.sym} 980 1800 0 0 {name=l119 lab=CAL}
+C {devices/lab_pin.sym} 980 1800 0 0 {name=l119 lab=CALS}
 C {devices/lab_pin.sym} 1020 1800 0 0 {name=l120 lab=VSS}
-T {W=3 L=0.15 LVT: calibration short of the top plates at 0.3 V, about 0.5 kohm: the 120 mV that the threshold caps put
-between them at sharing must be gone (tau under 50 ps) by LATCH, 0.5 ns later; W=0.5 left 16 mV (slow_hot)} 1060 1760 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1500 1800 0 0 {name=CWP m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 1770 0 0 {name=l121 lab=CMP_P}
-C {devices/lab_pin.sym} 1500 1830 0 0 {name=l122 lab=VSS}
-T {estimated wire load of CMP_P (ideal, marked as such)} 1540 1760 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2000 1800 0 0 {name=CWN m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 1770 0 0 {name=l123 lab=CMP_N}
-C {devices/lab_pin.sym} 2000 1830 0 0 {name=l124 lab=VSS}
-T {estimated wire load of CMP_N (ideal, marked as such)} 2040 1760 0 0 0.15 0.15 {}
+T {W=3 L=0.15 LVT: calibration short of the top plates at 0.3 V, about 0.5 kohm: cancels the signal's and the threshold's difference while the bottom plates go to VCMO (W=0.5 left 16 mV, F-10)} 1060 1760 0 0 0.15 0.15 {}
+C {trim4.sym} 1500 1800 0 0 {name=xt}
+C {devices/lab_pin.sym} 1420 1800 0 0 {name=l121 lab=TRIM3}
+C {devices/lab_pin.sym} 1420 1820 0 0 {name=l122 lab=TRIM2}
+C {devices/lab_pin.sym} 1420 1840 0 0 {name=l123 lab=TRIM1}
+C {devices/lab_pin.sym} 1420 1860 0 0 {name=l124 lab=TRIM0}
+C {devices/lab_pin.sym} 1420 1880 0 0 {name=l125 lab=SHT}
+C {devices/lab_pin.sym} 1420 1900 0 0 {name=l126 lab=RT}
+C {devices/lab_pin.sym} 1420 1920 0 0 {name=l127 lab=H2}
+C {devices/lab_pin.sym} 1420 1940 0 0 {name=l128 lab=VREFP}
+C {devices/lab_pin.sym} 1420 1960 0 0 {name=l129 lab=VCMI}
+C {devices/lab_pin.sym} 1580 1800 0 0 {name=l130 lab=CMP_P}
+C {devices/lab_pin.sym} 1580 1820 0 0 {name=l131 lab=CMP_N}
+C {devices/lab_pin.sym} 1580 1840 0 0 {name=l132 lab=VDD}
+C {devices/lab_pin.sym} 1580 1860 0 0 {name=l133 lab=VSS}
+T {trim4: the offset trim on the top plates (CP = CMP_P, the comparator's INN; CN = CMP_N, its INP)} 1560 1700 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2000 1800 0 0 {name=CWP m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2000 1770 0 0 {name=l134 lab=CMP_P}
+C {devices/lab_pin.sym} 2000 1830 0 0 {name=l135 lab=VSS}
+T {estimated wire load of CMP_P (ideal, marked as such)} 2040 1760 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2500 1800 0 0 {name=CWN m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2500 1770 0 0 {name=l136 lab=CMP_N}
+C {devices/lab_pin.sym} 2500 1830 0 0 {name=l137 lab=VSS}
+T {estimated wire load of CMP_N (ideal, marked as such)} 2540 1760 0 0 0.15 0.15 {}
 C {devices/ipin.sym} -700 -300 0 0 {name=p1 lab=XB_P}
 C {devices/ipin.sym} -700 -270 0 0 {name=p2 lab=XB_N}
 C {devices/ipin.sym} -700 -240 0 0 {name=p3 lab=U1B_P}
@@ -261,9 +276,28 @@ C {devices/ipin.sym} -700 -90 0 0 {name=p8 lab=K1B_N}
 C {devices/ipin.sym} -700 -60 0 0 {name=p9 lab=K2B_P}
 C {devices/ipin.sym} -700 -30 0 0 {name=p10 lab=K2B_N}
 C {devices/ipin.sym} -700 0 0 0 {name=p11 lab=TOP}
-C {devices/ipin.sym} -700 30 0 0 {name=p12 lab=CAL}
-C {devices/iopin.sym} -700 60 0 0 {name=p13 lab=VCMI}
-C {devices/opin.sym} -700 90 0 0 {name=p14 lab=CMP_P}
-C {devices/opin.sym} -700 120 0 0 {name=p15 lab=CMP_N}
-C {devices/iopin.sym} -700 150 0 0 {name=p16 lab=VDD}
-C {devices/iopin.sym} -700 180 0 0 {name=p17 lab=VSS}
+C {devices/ipin.sym} -700 30 0 0 {name=p12 lab=CALS}
+C {devices/ipin.sym} -700 60 0 0 {name=p13 lab=TRIM3}
+C {devices/ipin.sym} -700 90 0 0 {name=p14 lab=TRIM2}
+C {devices/ipin.sym} -700 120 0 0 {name=p15 lab=TRIM1}
+C {devices/ipin.sym} -700 150 0 0 {name=p16 lab=TRIM0}
+C {devices/ipin.sym} -700 180 0 0 {name=p17 lab=SHT}
+C {devices/ipin.sym} -700 210 0 0 {name=p18 lab=RT}
+C {devices/ipin.sym} -700 240 0 0 {name=p19 lab=H2}
+C {devices/iopin.sym} -700 270 0 0 {name=p20 lab=VREFP}
+C {devices/iopin.sym} -700 300 0 0 {name=p21 lab=VCMI}
+C {devices/opin.sym} -700 330 0 0 {name=p22 lab=CMP_P}
+C {devices/opin.sym} -700 360 0 0 {name=p23 lab=CMP_N}
+C {devices/iopin.sym} -700 390 0 0 {name=p24 lab=VDD}
+C {devices/iopin.sym} -700 420 0 0 {name=p25 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 0 0 0 {name=CLP model=cap_mim_m3_1 W=1.05 L=1.05 MF=6 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 -30 0 0 {name=l138 lab=CMP_P}
+C {devices/lab_pin.sym} 3000 30 0 0 {name=l139 lab=VSS}
+T {6 units to VSS a plate (17 fF): the trim's step is a unit's 0.8 V over the plate's total; with them it is about
+4.5 to 4.8 mV (5.05 to 5.34 without), so the calibration's +-step/2 leaves more of the +-3 mV row to the adder's
+threshold error and the comparator's noise (doc/failures.md F-31); the attenuation goes from 0.19 to about 0.17,
+nearer the plan's 1/6.2} 3040 -40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 200 0 0 {name=CLN model=cap_mim_m3_1 W=1.05 L=1.05 MF=6 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 170 0 0 {name=l140 lab=CMP_N}
+C {devices/lab_pin.sym} 3000 230 0 0 {name=l141 lab=VSS}
+T {CMP_N's 6 units, as CMP_P's: both plates alike, so the step and the attenuation match} 3040 160 0 0 0.15 0.15 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 60 -20 60 160 {}
-L 4 60 160 -60 160 {}
-L 4 -60 160 -60 -20 {}
+L 4 60 -20 60 80 {}
+L 4 60 80 -60 80 {}
+L 4 -60 80 -60 -20 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=INP dir=in}
 T {INP} -55 -6 0 0 0.12 0.12 {}
@@ -18,34 +18,16 @@ L 4 -80 20 -60 20 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=INN dir=in}
 T {INN} -55 14 0 0 0.12 0.12 {}
 L 4 -80 40 -60 40 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=LATCH dir=in}
-T {LATCH} -55 34 0 0 0.12 0.12 {}
-L 4 -80 60 -60 60 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=TRIM3 dir=in}
-T {TRIM3} -55 54 0 0 0.12 0.12 {}
-L 4 -80 80 -60 80 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=TRIM2 dir=in}
-T {TRIM2} -55 74 0 0 0.12 0.12 {}
-L 4 -80 100 -60 100 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=TRIM1 dir=in}
-T {TRIM1} -55 94 0 0 0.12 0.12 {}
-L 4 -80 120 -60 120 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=TRIM0 dir=in}
-T {TRIM0} -55 114 0 0 0.12 0.12 {}
-L 4 -80 140 -60 140 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=HALF dir=in}
-T {HALF} -55 134 0 0 0.12 0.12 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=LATB dir=in}
+T {LATB} -55 34 0 0 0.12 0.12 {}
 L 4 60 0 80 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=OUTP dir=out}
 T {OUTP} 55 -6 0 1 0.12 0.12 {}
 L 4 60 20 80 20 {}
-B 5 77.5 17.5 82.5 22.5 {name=OUTN dir=out}
-T {OUTN} 55 14 0 1 0.12 0.12 {}
+B 5 77.5 17.5 82.5 22.5 {name=VDD dir=inout}
+T {VDD} 55 14 0 1 0.12 0.12 {}
 L 4 60 40 80 40 {}
-B 5 77.5 37.5 82.5 42.5 {name=VDD dir=inout}
-T {VDD} 55 34 0 1 0.12 0.12 {}
-L 4 60 60 80 60 {}
-B 5 77.5 57.5 82.5 62.5 {name=VSS dir=inout}
-T {VSS} 55 54 0 1 0.12 0.12 {}
+B 5 77.5 37.5 82.5 42.5 {name=VSS dir=inout}
+T {VSS} 55 34 0 1 0.12 0.12 {}
 T {@symname} -55 -40 0 0 0.15 0.15 {}
 T {@name} 0 -40 0 0 0.15 0.15 {}

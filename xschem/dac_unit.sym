@@ -8,27 +8,24 @@ V {}
 S {}
 E {}
 L 4 -60 0 60 0 {}
-L 4 60 0 60 140 {}
-L 4 60 140 -60 140 {}
-L 4 -60 140 -60 0 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=H dir=in}
+L 4 60 0 60 120 {}
+L 4 60 120 -60 120 {}
+L 4 -60 120 -60 0 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=G dir=in}
 L 4 -80 20 -60 20 {}
-T {H} -55 14 0 0 0.12 0.12 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=L dir=in}
+T {G} -55 14 0 0 0.12 0.12 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=RH dir=inout}
 L 4 -80 40 -60 40 {}
-T {L} -55 34 0 0 0.12 0.12 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=VREFP dir=inout}
+T {RH} -55 34 0 0 0.12 0.12 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=RL dir=inout}
 L 4 -80 60 -60 60 {}
-T {VREFP} -55 54 0 0 0.12 0.12 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=VREFN dir=inout}
+T {RL} -55 54 0 0 0.12 0.12 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=VDD dir=inout}
 L 4 -80 80 -60 80 {}
-T {VREFN} -55 74 0 0 0.12 0.12 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=VDD dir=inout}
+T {VDD} -55 74 0 0 0.12 0.12 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=VSS dir=inout}
 L 4 -80 100 -60 100 {}
-T {VDD} -55 94 0 0 0.12 0.12 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=VSS dir=inout}
-L 4 -80 120 -60 120 {}
-T {VSS} -55 114 0 0 0.12 0.12 {}
+T {VSS} -55 94 0 0 0.12 0.12 {}
 B 5 77.5 17.5 82.5 22.5 {name=TOP dir=inout}
 L 4 60 20 80 20 {}
 T {TOP} 55 14 0 1 0.12 0.12 {}
@@ -36,4 +33,4 @@ B 5 77.5 37.5 82.5 42.5 {name=BOT dir=inout}
 L 4 60 40 80 40 {}
 T {BOT} 55 34 0 1 0.12 0.12 {}
 T {@symname} -50 -20 0 0 0.15 0.15 {}
-T {@name} -50 145 0 0 0.15 0.15 {}
+T {@name} -50 125 0 0 0.15 0.15 {}

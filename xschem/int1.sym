@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 0 60 0 {}
-L 4 60 0 60 520 {}
-L 4 60 520 -60 520 {}
-L 4 -60 520 -60 0 {}
+L 4 60 0 60 540 {}
+L 4 60 540 -60 540 {}
+L 4 -60 540 -60 0 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=INP dir=in}
 L 4 -80 20 -60 20 {}
 T {INP} -55 14 0 0 0.12 0.12 {}
@@ -50,47 +50,56 @@ T {D1} -55 234 0 0 0.12 0.12 {}
 B 5 -82.5 257.5 -77.5 262.5 {name=D0 dir=in}
 L 4 -80 260 -60 260 {}
 T {D0} -55 254 0 0 0.12 0.12 {}
-B 5 -82.5 277.5 -77.5 282.5 {name=P1 dir=in}
+B 5 -82.5 277.5 -77.5 282.5 {name=PH1 dir=in}
 L 4 -80 280 -60 280 {}
-T {P1} -55 274 0 0 0.12 0.12 {}
-B 5 -82.5 297.5 -77.5 302.5 {name=P1D dir=in}
+T {PH1} -55 274 0 0 0.12 0.12 {}
+B 5 -82.5 297.5 -77.5 302.5 {name=PH1D dir=in}
 L 4 -80 300 -60 300 {}
-T {P1D} -55 294 0 0 0.12 0.12 {}
-B 5 -82.5 317.5 -77.5 322.5 {name=P2 dir=in}
+T {PH1D} -55 294 0 0 0.12 0.12 {}
+B 5 -82.5 317.5 -77.5 322.5 {name=PH2 dir=in}
 L 4 -80 320 -60 320 {}
-T {P2} -55 314 0 0 0.12 0.12 {}
-B 5 -82.5 337.5 -77.5 342.5 {name=P2D dir=in}
+T {PH2} -55 314 0 0 0.12 0.12 {}
+B 5 -82.5 337.5 -77.5 342.5 {name=PH2D dir=in}
 L 4 -80 340 -60 340 {}
-T {P2D} -55 334 0 0 0.12 0.12 {}
-B 5 -82.5 357.5 -77.5 362.5 {name=RST dir=in}
+T {PH2D} -55 334 0 0 0.12 0.12 {}
+B 5 -82.5 357.5 -77.5 362.5 {name=PH1DB dir=in}
 L 4 -80 360 -60 360 {}
-T {RST} -55 354 0 0 0.12 0.12 {}
-B 5 -82.5 377.5 -77.5 382.5 {name=VB1 dir=in}
+T {PH1DB} -55 354 0 0 0.12 0.12 {}
+B 5 -82.5 377.5 -77.5 382.5 {name=PH2DB dir=in}
 L 4 -80 380 -60 380 {}
-T {VB1} -55 374 0 0 0.12 0.12 {}
-B 5 -82.5 397.5 -77.5 402.5 {name=VB2 dir=in}
+T {PH2DB} -55 374 0 0 0.12 0.12 {}
+B 5 -82.5 397.5 -77.5 402.5 {name=LATCH dir=in}
 L 4 -80 400 -60 400 {}
-T {VB2} -55 394 0 0 0.12 0.12 {}
-B 5 -82.5 417.5 -77.5 422.5 {name=VB3 dir=in}
+T {LATCH} -55 394 0 0 0.12 0.12 {}
+B 5 -82.5 417.5 -77.5 422.5 {name=RST dir=in}
 L 4 -80 420 -60 420 {}
-T {VB3} -55 414 0 0 0.12 0.12 {}
-B 5 -82.5 437.5 -77.5 442.5 {name=VB4 dir=in}
+T {RST} -55 414 0 0 0.12 0.12 {}
+B 5 -82.5 437.5 -77.5 442.5 {name=VB1 dir=in}
 L 4 -80 440 -60 440 {}
-T {VB4} -55 434 0 0 0.12 0.12 {}
-B 5 -82.5 457.5 -77.5 462.5 {name=VBREF dir=in}
+T {VB1} -55 434 0 0 0.12 0.12 {}
+B 5 -82.5 457.5 -77.5 462.5 {name=VB2 dir=in}
 L 4 -80 460 -60 460 {}
-T {VBREF} -55 454 0 0 0.12 0.12 {}
-B 5 -82.5 477.5 -77.5 482.5 {name=VDD dir=inout}
+T {VB2} -55 454 0 0 0.12 0.12 {}
+B 5 -82.5 477.5 -77.5 482.5 {name=VB3 dir=in}
 L 4 -80 480 -60 480 {}
-T {VDD} -55 474 0 0 0.12 0.12 {}
-B 5 -82.5 497.5 -77.5 502.5 {name=VSS dir=inout}
+T {VB3} -55 474 0 0 0.12 0.12 {}
+B 5 -82.5 497.5 -77.5 502.5 {name=VB4 dir=in}
 L 4 -80 500 -60 500 {}
-T {VSS} -55 494 0 0 0.12 0.12 {}
-B 5 77.5 17.5 82.5 22.5 {name=OUTP dir=out}
+T {VB4} -55 494 0 0 0.12 0.12 {}
+B 5 -82.5 517.5 -77.5 522.5 {name=VBREF dir=in}
+L 4 -80 520 -60 520 {}
+T {VBREF} -55 514 0 0 0.12 0.12 {}
+B 5 77.5 17.5 82.5 22.5 {name=VDD dir=inout}
 L 4 60 20 80 20 {}
-T {OUTP} 55 14 0 1 0.12 0.12 {}
-B 5 77.5 37.5 82.5 42.5 {name=OUTN dir=out}
+T {VDD} 55 14 0 1 0.12 0.12 {}
+B 5 77.5 37.5 82.5 42.5 {name=VSS dir=inout}
 L 4 60 40 80 40 {}
-T {OUTN} 55 34 0 1 0.12 0.12 {}
+T {VSS} 55 34 0 1 0.12 0.12 {}
+B 5 77.5 57.5 82.5 62.5 {name=OUTP dir=out}
+L 4 60 60 80 60 {}
+T {OUTP} 55 54 0 1 0.12 0.12 {}
+B 5 77.5 77.5 82.5 82.5 {name=OUTN dir=out}
+L 4 60 80 80 80 {}
+T {OUTN} 55 74 0 1 0.12 0.12 {}
 T {@symname} -50 -20 0 0 0.15 0.15 {}
-T {@name} -50 525 0 0 0.15 0.15 {}
+T {@name} -50 545 0 0 0.15 0.15 {}

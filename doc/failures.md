@@ -125,3 +125,245 @@ showed them (`signoff sim signoff/ambrez.toml BENCH --corner C` unless said othe
   of P1, none is mid-level when read, and the most frequent are comparator 0 low under 1 high and
   5 low under 6 high. What differs between the two half periods has to be found (the phases' own
   buffers, and which path's transfer and which resonator capacitor start as the comparators decide).
+
+## F-16: the bubbles of F-15 were the solver's (design review FC-1)
+- Seen: the review of the first cut ran one 32-cycle window of the sine deck three ways:
+  trapezoidal at reltol 3e-3 gave 8 bubbles and 26 decisions against inputs above 2 mV; gear at
+  reltol 1e-3 gave none.
+- Cause: ngspice's trapezoidal rule rings on the stiff switched nodes (threshold nets, LATCH) at a
+  loose tolerance, and the latches regenerated on the ringing. F-15's two changes chased this.
+- Fix: the long decks use gear at reltol 1e-3 under a 1 ns step ceiling, chosen by a recorded
+  step-halving run of the sine deck's window (benches/numerics.py, doc/numerics.md). On the first
+  cut, that run at tt over 40 samples (280 decisions) changed no decision when step and tolerance
+  were halved; gear at reltol 2e-3 changed 20.
+
+## F-17: the SNDR row was compared with an ideal loop from the wrong start (FC-2)
+- Seen: replayed from the bench's own start (reset, then 16 samples of warm-up), the ideal loop
+  gives 37.60 dB at the first cut's tone, not the 41.86 dB printed beside the transistor figure.
+- Cause: record.py ran the ideal loop from a zero state at the record's first sample; a
+  512-sample record moves by about +-2 dB with the loop's start.
+- Fix: RST_INT falls in the gap after sampling instant 8, so that sample is the first whose
+  transfer reaches the integrators, and the ideal loop replays the run from zero states there
+  (meas/loop.py replay); tests/test_record.py holds a record of the ideal loop to its figure.
+
+## F-18: int1's and res2's phase buffers drove their own inputs (FC-3)
+- Seen: at the first cut's operating point RST_INT sat at 0.79 V inside int1.
+- Cause: SPICE names are case-insensitive: `xbp1 P1 ... p1 buf_4` ties the buffer's output net p1
+  to its input port P1, so every switch ran on the bench's raw phases with the buffers fighting
+  the 200 ohm drivers.
+- Fix: the phase buffers moved to clkgen, which gives int1 and res2 distinct buffered phases; the
+  build runs mk/netnames.py, which fails on any two net names of a cell that differ only in case.
+
+## F-19: the power figure hid a sign slip (FC-7)
+- Seen: benches/record.py clamped each source's power at zero, so a VDD measured with the wrong
+  sign read 0 mW and passed the 6 mW row.
+- Fix: the signed sum of every source; a VDD that delivers no power fails the run; the
+  calibration logic's power is added as a stated estimate (0.06 mW).
+
+## F-20: the bootstrapped switch overstressed its devices (FC-10)
+- Seen: about 2.4 to 2.6 V across XM3's gate oxide and XM7's drain-source at tt, 3 V at fast_cold.
+- Cause: M3's gate was held at VSS while the boost capacitor's top plate sat at the input plus
+  0.85 VDD, and the boosted NMOS had their bodies at VSS.
+- Fix: M3's gate goes to the capacitor's bottom plate (W); the boosted NMOS sit in an isolated
+  p-well tied to W, M5 in its own on NX. Then W dipped -0.36 V at turn-on (fixed with M2B on a
+  late-falling ENBD) and -0.29 V at turn-off (M2 on ENB, W=4); an L=1 delay device kicked ENBD to
+  -0.54 V (L=0.3 and CD); M6's channel charge kicked G down (W=1.5). Left: at fast_cold the gate
+  dips 0.06 V below ground at turn-on, so M1 sees 2.04 V against the supply's maximum of 1.98 V,
+  and a kit buffer's output itself overshoots the rail by about 0.05 V (signoff/pending).
+- Attempt 2 (a scratch clone, not applied): the gate G floats for about 80 ps at turn-on, between
+  ENB's fall (an inverter) and EN's rise (a buffer); M6's channel charge, ENB's kick through M5
+  and NP's fall through M3's and M7's overlaps take it to -0.063 V at 101.21 ns (fast_cold). An
+  NMOS from G to W with its gate on NP (W=1.5, in W's well) holding G until NP falls, and M8 at
+  W=0.42, brought the dip to -0.019 V, with DRC and LVS of the drawn int1 clean, the switch's
+  R.C and the settling unchanged; but the judged figure only went from 2.043 to 2.040 V: at
+  fast_cold the stress bench's kit buffers driving PH1D and PH2D (buf_4) overshoot to 2.037 V
+  as they fall and its inverters to 2.010 V, and every gate on those pins sees it to VSS; ENBD
+  dips to -0.031 V at each turn-off (2.011 V on M9). Not applied: six more devices, slow_cold
+  up from 1.81 to 1.83 V, and no change in the figure. Next: the stress bench drives the phases
+  with buf_4 and inv_2 where clkgen uses buf_2 and inv_1; drive it from clkgen itself, then
+  judge what is left of the kit cells' own overshoot.
+- A scratch run of the stress bench with clkgen's drivers on PH1D, PH2D, PH1DB, PH2DB (buf_2,
+  inv_1, clkgen's wire loads and res2's gates as 15 fF; the circuit of commit dcf5dcb, without
+  attempt 2's device): 2.032 V at fast_cold, the worst pair xsbn's M1 g-s (the gate's dip at
+  turn-on); no pair on a phase pin is worse. So attempt 3 is the bench driven as clkgen drives,
+  with attempt 2's device, and ENBD's dip at turn-off (2.011 V) mended.
+- Attempt 3 (applied). The stress bench drives int1 from clkgen itself (buf_2 on PH1D and PH2D,
+  inv_1 on PH1DB and PH2DB, clkgen's wire loads; res2's and the quantizer's gates lumped), with
+  attempt 2's M11 and M8: 1.9985 V at fast_cold, worst xsap's M9 g-s (PH1D 18 mV below VSS as it
+  starts to rise). ENBD's cause: an inverter on EN (M9, M10 at L=0.3) whose gates coupled EN's edges
+  into it: 13 mV below VSS at turn-off (M9 d-s 1.994 V) and 6 mV above VDD at turn-on (M2B g-s).
+  Fix: ENBD no longer hangs on EN. M12 (LVT, W=1), a follower of ENB, lifts it at turn-off and holds
+  it at ENB - Vt while off (1.44 V at fast_cold, 0.95 V at slow_cold); M10 (L=0.15) pulls it down
+  from NX, so M2B lets W go once G is up; M9 is gone. ENBD stays within -0.04 mV and 1.44 V at
+  fast_cold; W's dip at turn-on went from -30 to -20 mV (fast_cold) and from -130 to -37 mV
+  (slow_cold); G reaches 2 V 0.1 ns later (scratch runs of the bench's deck, every node saved).
+  Tried and dropped: an ENB-gated dummy on ENBD, or M12 with M10 still on EN, lifted ENBD while EN
+  was high and kicked EN (a phase pin) up through M10's gate; M10 at L=0.15 with CD at 60 fF only
+  halved the dip.
+- Figures (`signoff sim signoff/ambrez.toml stress --corner C`): 1.831 (tt), 1.654 (slow_hot), 1.656
+  (slow_cold), 2.005 V (fast_cold), still a miss. The worst pair is now a phase pin itself: xsbp's
+  M8 g-b, PH2D at 2.005 V as clkgen's buf_2 starts to pull it down (its first stage kicking the
+  output through the output stage's gate-drain capacitance); at a 10 ps step over 0-260 ns (scratch
+  ngspice run of the same deck) PH1D and PH2D peak at 2.009 V and dip to -0.020 V, so the bench's
+  own step reads these 30 ps spikes about 4 mV low. What the switch makes itself (vmax_inner_v):
+  1.996 V, M5's g-s, as NX and G dip 16 and 13 mV when ENB falls at turn-on (M6's channel charge; G
+  is then held only through M5, M11 and M2B). Switch bench at slow_cold: Ron 0.50-0.51 kohm
+  (0.49-0.50 before, +5 ohm of it from M11's junction on G), transfer R.C 0.59 ns as before; int1's
+  DRC and LVS clean.
+- Open, after three attempts: at fast_cold the limit equals VDD, and every gate on a clocked pin
+  sees the kit cells' own overshoot beyond the rails against its other terminal on the opposite rail
+  (M2, M6, M8, M12 here, and any kit gate on those pins): no change inside sw_boot reaches it. Not
+  tried: other phase drivers in clkgen.
+
+## F-21: the deep n-well junction stopped the transient
+- Seen: with the isolated p-wells' diode to the deep n-well (kit model diode_pw2dn, about 30 fF)
+  in sw_boot, ngspice stopped with "timestep too small".
+- Fix: left out of the schematic; the layout's extraction is to add that junction.
+
+## F-22: a common-mode step at the integrators' reset release
+- Seen: at RST_INT's release both OTAs' output CMs stepped 32 to 36 mV for about 0.2 us
+  (start-up settle 14.19 us).
+- Cause: RST held each CMFB node at VBREF, 3.5 mV from the level the CM loop itself settles to,
+  and the loop moves that node's 2 pF only through its 50 fF sense capacitors.
+- Fix: RST shorts each OTA's outputs to each other (and its summing nodes to VCMI) and leaves the
+  CM loop running; from the operating point the loops need about 1 us, so the benches held reset
+  1.8 us. To save CI's time the dc deck holds it 1.25 us (n_start 24; CI's 12 dc runs of commit
+  9e7cdd6 within 0.22%). The sine deck did too in that run and gave 38.72 dB; at 1.8 us `signoff sim`
+  gave 42.56 dB on the same circuit (commit eaffb21) and 38.52 dB on commit 9bf4dc1's (before the
+  switch's attempt 3), so the 512-sample figure scatters by several dB with small changes and the
+  reset's share in the drop is not established; the sine deck is back at 1.8 us (n_start 36).
+
+## F-23: the stability and int1_settle benches' own slips
+- Seen: the second `.ac` of the stability bench returned nan at every node; int1_settle with codes
+  3, 4 alternating left u1 a mean on each path and ran res2 to its rail.
+- Fix: `reset` before each `.ac`; the code sequence 3, 4, 4, 3.
+
+## F-24: the new trim's bisection needed reltol 1e-4, and its carry was 1.37 steps (trim4, adder_sw)
+- Seen: the trim-step bisection at reltol 1e-3 gave bit weights of 0.91 to 1.18 steps and a step
+  the wrong way between codes 1 and 2 (the floating top plates lose about 1 mV of charge, more than
+  the 0.13 mV resolved: F-11 again); with minimum trim drivers the 7 -> 8 step was 1.37 steps at tt.
+- Cause of the carry: as LATB falls, the comparator's tail lifts the top plates' common mode by
+  about 180 mV; every trim bottom plate bounces with it and recovers through its own driver, and
+  the selected, unselected, shared and static plates had time constants from 0 to 60 ps.
+- Fix: benches/trimstep.sp at reltol 1e-4; driver widths in proportion to each bit's units, RT's
+  NMOS W=16: carry 1.00 (tt), 1.07 (slow_hot), 1.17 (slow_cold), 1.00 (fast_cold) steps
+  (`signoff sim signoff/ambrez.toml trimstep --corner C`, the quantizer as first delivered). Open:
+  1.17 at slow_cold.
+
+## F-25: the comparators' decisions overlapped int1's phase edges (clkgen)
+- Seen: in the timing bench at tt, with LATCH four delay stages after SHARE, comparator 3's decision
+  on +-1 mV depended on the previous sample.
+- Cause: LATB fell 1.7 ns (tt) to 2.3 ns (slow_hot) after the sampling instant, so decisions were
+  still running when PH2 (PH1) rose about 3.3 ns after it, and int1's switches kicked the
+  references that the trim's plates sit on.
+- Fix: a shorter chain (no delay gate before SHARE; the adders sample when TOP opens). Open: at
+  slow_cold a 1 mV decision still ends about 0.2 ns after PH rises, and in calibration mode LATB
+  falls about 0.6 ns later than in conversion.
+
+## F-26: calibration saw residues that conversion does not (clkgen, adder_sw, trim4)
+- Seen (cal and trim benches, slow_cold): the calibration short opened one buffer after SHARE,
+  while RH was still at 0.89 V on its way to 0.6 V: about -72 mV left on comparator 6's plates, a
+  residue of about -10.6 mV per Delta of threshold, and every search ran to code 15; the trim's
+  charge was still arriving as LATB fell (SHT's 1.5 ns edge from a nor2_4 into about 200 fF), and
+  the sharing pulled the selected trim plates and RT about 40 mV low through a W=0.42 PMOS.
+- Fix: the short opens two stages after SHARE, RH/RL share switches W=16; SHT = SHARE and not CALS
+  through a buf_16, LATB waits for it; the trim PMOS scaled with its bit, RT's PMOS W=16. The
+  calibration-mode residue at x = 0 is 0.12 mV (slow_hot) and 0.09 mV (slow_cold) (`timing`). Open:
+  with x at +-0.5 of full scale during calibration it is 0.88 and 0.32 mV: the x nets are not
+  settled when the short opens.
+
+## F-27: the layout script's traps (layout/int1.tcl)
+- The kit's device generators in batch mode, with no box or under `units microns`, drew devices
+  with their terminals shorted: internal units, a box at the origin, defaults merged and the
+  generator's own check run first.
+- `save dir/name` renamed the cell to the path; `getcell` places a cell by its bounding-box corner;
+  narrow single fingers got gate contacts at both ends with the source shorted to the gate (`botc
+  0`); a Tcl proc named `port` replaced Magic's own command; device cells made after `load int1`
+  took the rest of the drawing.
+- capm.11 sets the array's pitch (8.8 x 8.45 um); a MIM's top-plate stub must overlap the
+  generator's contact area; deep n-wells 6.3 um apart and 4.5 um from other n-wells.
+- Three shorts passed DRC and only LVS found them (a supply via stack on an inverter's output, a
+  mirrored CMFB half reaching into the bank, one phase's m4 drop crossing the other's line); the
+  first m5 crossing coupled 10 fF into path A's top plate and was moved over the channel.
+- Open: Magic extracts no isolated p-well to deep n-well junction, so the extracted int1 has the
+  p-wells' bulk nodes without their diodes; with it, the whole modulator's operating point fails
+  and becomes a transient one, and its runs cost about 60% more CPU a cycle (signoff/pending).
+
+## F-28: calibration ran on stale decisions at the cold corners (clkgen)
+- Seen (trim bench, slow_cold, six mismatch seeds): the search's votes did not follow the offset
+  that conversion showed (searches ended at codes 7 or 8 whatever the offset; residuals up to
+  10 mV, up to 45 mV with the adders' capacitors made ideal in a scratch copy). The decisions'
+  log showed a comparator calling 1 at -43 mV on its plates in calibration, and 0 at the same
+  input in conversion, and a vote of 0 at +18.5 mV right after a 0.
+- Cause: in calibration the chain to LATB is three stages longer (CALS, SHT, shtd): LATB fell
+  3.4 ns after the sampling instant and rose with gap's end 1.1 ns later. At slow_cold the
+  comparator's drains had not resolved when it was reset (waveforms: XP 1.35 V, XN 1.43 V at
+  1.0 ns, reset at 1.2 ns), so its output latch kept the last decision. In conversion the window
+  is about 2 ns.
+- Fix: in calibration the window stays open until P1 rises (gx = gap | CAL.!P1, an inv_1 and an
+  a21o_1 in clkgen): one decision a period, at P1D's fall, the one that CLK samples 75 ns into
+  the period; none at P2D's fall, which the logic never sampled. The trim bench makes the
+  calibration decisions at P1D's fall only (an idle half period before each that would fall at
+  P2D's), and the timing bench reads the calibration residue at P1D's falls. After it the same
+  six seeds' calibration-mode and conversion trip points agree (sample 1: between 8.0 and 13.8 mV
+  in calibration, 10.3 mV in conversion).
+
+## F-29: the timing bench's bisection contradicted itself at tt
+- Seen (CI, tt): the trip point was bracketed at 0.375 to 0.5 mV, then the comparator did not go
+  high at +1.4 mV, D3 never rose and every measure after it failed.
+- Cause: ngspice's default chgtol (1e-14 C, a 10 fF node's charge at 1 V) leaves errors near
+  1 mV on the floating top plates, as the trim bench had found.
+- Fix: chgtol 1e-16 in benches/timing.sp, as in the trim and cal benches; at tt the margin is
+  then 2.70 ns and the four decisions land as set.
+
+## F-30: the comparator's noise estimate was four times too high
+- Seen (trim bench, slow_cold): noise_mv 1.5 to 2.4 mV against a 5.3 mV trim step; with three
+  votes the searches missed by a code in three of six seeds once F-28 was mended.
+- Cause: the estimate took the input device's .noise at its bias averaged over the integration
+  window, which begins as the tail turns on: at that averaged bias the device is near threshold,
+  and its gm is a small fraction of its mean over the window.
+- Fix: the device's gm (.op) and gate-referred density (.noise) at eight instants along its bias
+  path, and sigma^2 = sum S gm^2 dt / (sum gm dt)^2 (the two drains' noise charge against the
+  signal's charge; it is S / t_int at a constant bias, as before). noise_mv is then 0.44 to
+  0.49 mV on the same seeds, still an estimate.
+
+## F-31: the calibration's quantization left too little of the offset row (adder)
+- Seen (trim bench, slow_cold, 100 seeds, after F-28 and F-30): 96 of 100 within +-3 mV, every miss
+  at about -3.3 mV; the residuals spread over one trim step (-3.3 to +2.7 mV, 5.34 mV a step). The
+  cal bench at fast_cold (seed 1104) left comparator 6 at +3 to +4 mV.
+- Cause: with HALF the search leaves the comparator within half a step, 2.5 to 2.7 mV at 5.05 to
+  5.34 mV a step, so 0.3 to 0.5 mV of the 3 mV row was left for three things that the shorted
+  inputs cannot see or decide: the adder's threshold error (its MIM units' mismatch, 2.8% over the
+  square root of a unit's area, on the threshold units against the x units: the conversion-mode
+  plate difference at x = 3 Delta moved by about +-0.3 mV from seed to seed against the
+  calibration-mode one), the comparator's noise (0.46 mV rms, an estimate), and a calibration-mode
+  trip point about 0.5 mV from the conversion one in the shared quantizer (cal bench, fast_cold,
+  comparator 6: 1 at -2.93 mV in calibration, 0 at -2.92 mV in conversion).
+- Fix: six MIM units from each top plate to VSS (17 fF a plate): the step is 4.45 to 4.70 mV at
+  the four corners (the project's band is 4.3 to 5.5), the range +35.6 / -31.2 mV at its smallest
+  (rows at +-30), half a step 2.2 to 2.35 mV; the adder's attenuation falls from about 0.19 to
+  0.17 (the plan aimed at 1/6.2). Then (`signoff sim ... trim --corner slow_cold --samples 100`,
+  commit d4bc225) 100 of 100 within +-3 mV, residuals -2.53 to +2.53 mV, 77 within the +-2 mV
+  stretch; the cal bench within 1.51 (tt), 1.75 (slow_hot), 1.75 (slow_cold) and 2.50 mV
+  (fast_cold), 30 cycles at each.
+
+## F-32: the model bench's own slips (benches/model.py)
+- Seen, in its first runs at tt: the feedback factor read 0.35 (a summing-node parasitic of 306 fF);
+  the trim step 0.62 mV; the OTA's loop gain 7% off the stability bench's in a run by hand; the
+  ideal model and meas/loop.py parted after about 200 samples at a DC input of 0.5; and one
+  record's SNDR moved by 0.27 dB (standard deviation, 8 pairs of tone phase and noise seeds) with
+  nothing but its phase and seeds, against the 0.5 dB of row 5.
+- Causes: beta was taken as |T / A|, the double-injection loop gain over the OTA's gain from the
+  voltage-injection run, whose load differs (the OTA's output impedance against its load: Tv reads
+  high above 100 kHz), where the summing nodes against the outputs in that same run are beta;
+  the trim's vpp units were counted as m times the kit's `mult`, which only scales the kit's
+  mismatch draw (8 x 8 units for 8); ngspice ran without signoff's start-up file
+  (ngbehavior=hsa), which changes how the kit's models read; at 0.5 the sums land exactly on a
+  threshold (the second sample's is 4/7), and the model's sum over seven units rounds otherwise
+  than the loop's one sum; and the modulator is chaotic: any change of the input or the noise
+  gives another quantization sequence.
+- Fixes: beta from the voltage-injection run's summing nodes (0.42 at tt, Cp 134 fF); m alone
+  (step 4.99 mV at tt); the bench fails without SPICE_USERINIT_DIR's .spiceinit; the test of the
+  ideal model at DC takes 0.4321 and compares its first 150 codes and its mean; sndr_db and
+  mismatch_loss_db are means over six pairs of records, with the loss's standard error printed
+  beside it.
