@@ -70,14 +70,15 @@ def model_side(folder, dc_fraction, corner, samples, lead, path_b_first):
         fail(f"the model's side of row 7 failed: {error}")
 
 
-def read_run(folder):
+def read_run(folder, header=""):
     """(parameters, codes, bubbles) of a finished run of the sine or dc deck in folder: the deck as
-    run (run.sp), its output bits (bits.txt) read 20 ns after each recorded sampling instant."""
+    run (run.sp, after the header's text where the deck includes its header), its output bits
+    (bits.txt) read 20 ns after each recorded sampling instant."""
     deck, bits, log = folder / "run.sp", folder / "bits.txt", folder / "run.log"
     for path in (deck, bits, log):
         if not path.is_file():
             fail(f"{path} is missing: the deck did not run to its end")
-    p = params(deck.read_text())
+    p = params(header + "\n" + deck.read_text())
     for name in ("record", "n0", "vdd", "n_start"):
         if name not in p:
             fail(f"the deck sets no plain .param {name}")

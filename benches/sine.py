@@ -81,7 +81,7 @@ def main():
     for name, phase in RECORDS:
         folder = run_dir / f"record_{name}"
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
         (folder / "run.sp").write_text(deck_text(phase, amplitude))
         log = open(folder / "run.log", "w")
         runs.append((name, phase, folder, log,
@@ -98,12 +98,21 @@ def main():
             failed.append(f"record {name}: " + ("; ".join(bad[:3]) or text[-400:]))
     if failed:
         record.fail("ngspice failed: " + " | ".join(failed))
+    measure(run_dir, amplitude)
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+def measure(run_dir, amplitude):
+    """The figures of the two finished runs in run_dir (record_a, record_b)."""
+    header_text = Path(env("SIGNOFF_HEADER")).read_text(errors="replace")
     pooled, pooled_ideal, watts_mw, over_any, bubbles_all = [], [], [], False, 0
-    for name, phase, folder, _, _ in runs:
-        p, codes, bubbles = record.read_run(folder)
+    for name, phase in RECORDS:
+        folder = run_dir / f"record_{name}"
+        p, codes, bubbles = record.read_run(folder, header_text)
         tone_bin = int(p["tone_bin"])
         record.write_record(folder / "record.txt", codes, tone_bin, f"the sine bench's record {name}")
-        codes, header = sndr.read_record(folder / "record.txt")
+        codes, _ = sndr.read_record(folder / "record.txt")
         ideal = loop.replay(len(codes), tone_bin, amplitude, phase, record.lead_of(p))
         over, longest = sndr.overload(codes)
         print(f"sndr_{name}_db = {sndr.sndr_db(codes, tone_bin):.3f}")
@@ -126,8 +135,6 @@ def main():
     print(f"power_ip_mw = {analog:.4f}")
     print(f"note: power_mw adds {record.LOGIC_MW} mW, an estimate of the calibration logic (not simulated here)")
     print(f"power_mw = {analog + record.LOGIC_MW:.4f}")
-    print(f"cpu_s = {cpu:.1f}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -72,9 +72,11 @@ def plot_spectrum(spec, out):
     runs = sorted((spec / "sine").glob("tt_*"))
     if not runs:
         raise SheetError(f"no sine run at tt under {spec / 'sine'}")
-    codes, head = sndr.read_record(need(runs[0] / "record.txt"))
+    curves = []
+    for name in ("a", "b"):         # benches/sine.py: two records from two start states
+        codes, head = sndr.read_record(need(runs[0] / f"record_{name}" / "record.txt"))
+        curves.append((f"transistors, tt, record {name}, {len(codes)} samples", codes, head["tone_bin"]))
     models = sorted((spec / "model").glob("tt_amplitude_dbfs_-3.0"))
-    curves = [("transistors, tt, %d samples" % len(codes), codes, head["tone_bin"])]
     if not models:
         raise SheetError(f"no model run at tt under {spec / 'model'}")
     mcodes, mhead = sndr.read_codes(need(models[0] / "matched_0_record.txt"))
@@ -225,7 +227,7 @@ def main(argv=None):
         L.append("| %s | %s | %s | %s | %s |" % (v["row"], v["where"], v["value"], v["unit"], v["netlist"]))
     L += ["", "## Curves", "",
           f"![output spectrum](datasheet_spectrum.png)", "",
-          f"Output spectrum at -3 dBFS: the transistor record of the sine bench at tt ({sine_run.name}) and the",
+          f"Output spectrum at -3 dBFS: the two transistor records of the sine bench at tt ({sine_run.name}) and the",
           f"model's first matched record at tt ({model_run.name}), both from the run above.", "",
           "![SNDR against level](datasheet_sndr_level.png)", "",
           "SNDR against input level: the model at tt with its bench's parameters from the run above (matched",
