@@ -35,10 +35,25 @@ for each comparator k in turn, a bisection of its trip point about its threshold
 to its input by the adders' attenuation a (fitted to the top-plate differences that the
 comparators saw as they fired, against x): residual = a (x_trip - (k - 3) Delta). Where the
 bracket straddles +-$SIGNOFF_OFFSET_LIMIT_MV, the decision at the limit is made, so codes_ok
-comes from decisions. The brackets are 1 mV wide at the comparator's input. The kit's standard
-cells (clkgen's, the load inverters) are simulated with their parallel fingers merged into one
-instance each (meas.offset.merge_parallel; the same circuit at nominal).
+comes from decisions. The brackets are 1 mV wide at the comparator's input, on whole millivolts:
+three decisions a comparator (a fourth only to confirm an end beyond +-SPAN, or to decide a limit that
+the refitted attenuation has moved more than 10 uV inside a bracket). The search's first input follows
+the read of the first decision made after CAL and HALF fell, with no half period between. The kit's
+standard cells (clkgen's, the load inverters) are simulated with their parallel fingers merged into
+one instance each (meas.offset.merge_parallel; the same circuit at nominal).
+
+Each half period the seven comparators decide at once, on one x: a decision informs only the
+comparator whose threshold x probes (the others are a threshold away, 55 mV through the adders, which
+their trims of at most 37 mV cannot undo, and decide as the thermometer code says), so the seven
+searches take their decisions in turn. In calibration the comparators decide once a period (clkgen
+keeps the window open through the other half period, doc/failures.md F-28); that idle half period's
+events (the sharing at P2D's fall, the comparators' reset as P1 rises) are the circuit's own and are
+simulated as they are. All seven decisions
+and inputs of every half period go to decisions.csv in the run's folder (the proof compares them), the
+accepted time points to timepoints.npy. `python3 benches/cal.py compare RUN_A RUN_B` sets two runs'
+folders side by side (doc/numerics_cal.md).
 """
+import math
 import os
 import re
 import resource
@@ -77,12 +92,22 @@ SPAN = 4e-3                    # first bisection bracket about the threshold, at
 RESOLUTION = 1e-3              # trip-point bracket at the comparator's input: with SPAN, the
                                # bracket's ends fall on whole millivolts, so +-3 mV is decided
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-# Simulator settings: benches/trim.py's reltol, chgtol and step ceiling, proven there by halving
-# (ngspice's default chgtol, 1e-14 C, left millivolts on the top plates in calibration mode), without
-# the trim bench's bypass (checked there only); the CAL_* variables exist for repeating the proof here.
+# Simulator settings (design review FC-1, FC-14, CR-5; doc/numerics_cal.md holds their proof and CPU):
+# gear, reltol 1e-3, chgtol 1e-16 and a 1 ns step ceiling, as benches/trim.py (ngspice's default
+# chgtol, 1e-14 C, left millivolts on the top plates in calibration mode there); trtol 7, ngspice's
+# own, which a deck with 'A' devices (the logic and its bridges) only gets through the option xtrtol
+# (else ngspice runs it at trtol 1); bypass=1, as the trim bench; KLU, a solver, no tolerance. Proven
+# on this bench's own figures against reltol, chgtol, the step ceiling and trtol halved (trtol 3) without
+# bypass: the same codes, cycles and decisions, trip points within 0.1 mV. The CAL_* variables exist
+# for repeating that proof; CAL_FINE=n bisects every trip point n times more after the bench's own
+# figures (31 uV at the comparator for n = 5), which the proof compares.
 RELTOL = os.environ.get("CAL_RELTOL", "1e-3")
 TMAX = os.environ.get("CAL_TMAX", "1n")
 CHGTOL = os.environ.get("CAL_CHGTOL", "1e-16")
+XTRTOL = os.environ.get("CAL_XTRTOL", "7")         # "" leaves ngspice's trtol 1 for decks with 'A' devices
+BYPASS = os.environ.get("CAL_BYPASS", "1")
+KLU = os.environ.get("CAL_KLU", "1")
+FINE_STEPS = int(os.environ.get("CAL_FINE", "0"))
 LOGIC_OUTS = ["cal", "half", "rst_int"] + [f"trim{i}" for i in range(27, -1, -1)] + ["cal_done"]
 
 
@@ -209,7 +234,9 @@ def build_deck(q, run_dir, header, vdd, tstop):
          f".include {ROOT}/spice/clkgen.spice",
          f".include {std}",
          f".include {run_dir}/quant_cal.spice",
-         f".options method=gear reltol={RELTOL} chgtol={CHGTOL}",
+         f".options method=gear reltol={RELTOL} chgtol={CHGTOL}"
+         + (" bypass=1" if BYPASS == "1" else "") + (" klu" if KLU == "1" else "")
+         + (f" xtrtol={int(XTRTOL)}" if XTRTOL else ""),
          "vdd vdd 0 {vdd}",
          f"vrefp vrefp_s 0 {VREFP}", "rrefp vrefp_s vrefp 10",
          f"vrefn vrefn_s 0 {VREFN}", "rrefn vrefn_s vrefn 10",
@@ -292,6 +319,17 @@ def rising(t, v, level):
             for i in range(1, len(t)) if v[i - 1] < level <= v[i]]
 
 
+def write_log(path, rows):
+    """Every half period's decisions: index, sampling instant, phase (cal, res, fine), x, and for each
+    comparator its decision (1 above, 0 below, -1 unreadable) and input (top plates, V)."""
+    head = ["n", "t_sample", "phase", "x"] + [f"{w}{k}" for k in range(NCMP) for w in ("up", "vin")]
+    with open(path, "w") as f:
+        f.write(",".join(head) + "\n")
+        for r in rows:
+            f.write(",".join([str(r[0]), f"{r[1]:.4e}", r[2], f"{r[3]:.7e}"]
+                             + [f"{v:.7e}" if isinstance(v, float) else str(v) for v in r[4:]]) + "\n")
+
+
 def main():
     run_dir = Path(env("SIGNOFF_DIR"))
     header = env("SIGNOFF_HEADER")
@@ -319,34 +357,53 @@ def main():
     n_max = n_cal + NCMP * 14
     tstop = T_SAMPLE0 + (n_max + 1) * HALF_PERIOD
     deck, vec = build_deck(q, run_dir, hdr, vdd, tstop)
-    st = {"rec": {k: [] for k in ("time", "clk", "rst_n", "cal_done")}, "points": [], "n": 0}
+    st = {"rec": {k: [] for k in ("time", "clk", "rst_n", "cal_done")}, "points": [], "n": 0, "log": [],
+          "x": 0.0, "phase": "cal", "cpu": {}}
+
+    def step(ctl, x):
+        """One half period at input x (set after the previous decision): its window, and every
+        comparator's decision and input recorded (decisions.csv)."""
+        win = ctl.decide({"vxp": VCM + x / 2, "vxn": VCM - x / 2})
+        st["n"] += 1
+        t = win["time"]
+        last = st["rec"]["time"][-1] if st["rec"]["time"] else -1.0
+        sel = t > last
+        st["rec"]["time"].extend(t[sel])
+        for key in ("clk", "rst_n", "cal_done"):
+            st["rec"][key].extend(win[vec[key]][sel])
+        row = [st["n"] - 1, T_SAMPLE0 + (st["n"] - 1) * HALF_PERIOD, st["phase"], x]
+        for k in range(NCMP):
+            try:
+                up, vin, _, _ = decode_decision(win, vec["latch"], q.fires_rising, vec[f"outp{k}"],
+                                                vec.get(f"outn{k}"), vec[f"plus{k}"], vec[f"minus{k}"], vdd, t[-1])
+                row += [int(up), vin]
+            except OffsetError as e:
+                row += [-1, float("nan")]
+                st.setdefault("unread", {}).setdefault(str(e)[:60], []).append(st["n"] - 1)
+        st["log"].append(row)
+        return win
 
     def program(ctl):
-        def step(x):
-            win = ctl.decide({"vxp": VCM + x / 2, "vxn": VCM - x / 2})
-            st["n"] += 1
-            t = win["time"]
-            last = st["rec"]["time"][-1] if st["rec"]["time"] else -1.0
-            sel = t > last
-            st["rec"]["time"].extend(t[sel])
-            for key in ("clk", "rst_n", "cal_done"):
-                st["rec"][key].extend(win[vec[key]][sel])
-            return win
 
         # calibration: x at zero until CAL_DONE is high, then the codes
-        win = step(0.0)
+        win = step(ctl, 0.0)
         while True:
             done = win[vec["cal_done"]][-1]
             if win["time"][-1] > T_RELEASE and done > 0.9 * vdd:
                 break
             if st["n"] > n_cal:
                 raise BenchError(f"CAL_DONE had not risen {CYCLES_MAX} cycles after the release")
-            win = step(0.0)
+            win = step(ctl, 0.0)
         bits = [logic_level(win[vec[f"trim{i}"]][-1], vdd, f"TRIM[{i}]") for i in range(28)]
         if logic_level(win[vec["cal"]][-1], vdd, "CAL") or logic_level(win[vec["half"]][-1], vdd, "HALF"):
             raise BenchError("CAL or HALF still high after CAL_DONE")
         st["codes"] = [sum(bits[4 * k + b] << b for b in range(4)) for k in range(NCMP)]
-        win = step(0.0)            # one decision with the codes, CAL and HALF settled
+        st["cpu"]["cal"] = (cpu_seconds() - cpu0, st["n"], len(st["rec"]["time"]))
+        st["phase"] = "res"
+        # CAL_DONE is seen at the read of the first decision after CAL and HALF fell (they fall with
+        # CAL_DONE's rise, about 20 ns before that decision's sampling instant); the search's first
+        # input is set after that read, 29.4 ns past the instant, so the first decision of the search
+        # tracks and shares wholly in conversion mode, with the codes held, like every later one
 
         # residuals: comparator k's trip point about (k - 3) Delta, one decision a half period
         def atten():
@@ -360,23 +417,46 @@ def main():
             xk = (k - 3) * DELTA
 
             def dec(x, k=k):
-                w = step(x)
+                w = step(ctl, x)
                 up, vin, _, _ = decode_decision(w, vec["latch"], q.fires_rising, vec[f"outp{k}"], vec.get(f"outn{k}"),
                                                 vec[f"plus{k}"], vec[f"minus{k}"], vdd, w["time"][-1])
                 st["points"].append((x, vin, k))
                 return up
             a = atten()
-            lo, hi = trip_search(dec, xk - SPAN / a, xk + SPAN / a, RESOLUTION / a)
+            # the resolution a hair wide: three halvings of 2 SPAN land on RESOLUTION, which rounding
+            # made a fourth halving in about half the comparators (a decision for a half-width bracket)
+            lo, hi = trip_search(dec, xk - SPAN / a, xk + SPAN / a, RESOLUTION / a * (1 + 1e-9))
             a = atten()
             for v in (-limit, limit):
                 xv = xk + v / a
-                if lo < xv < hi:
+                # a limit within meas.offset.within's 10 uV of a bracket's end is decided by that end
+                # (the fit has moved since the end was placed, by a few microvolts)
+                if lo + 10e-6 / a < xv < hi - 10e-6 / a:
                     if dec(xv):
                         hi = xv
                     else:
                         lo = xv
             st["trips"][k] = (lo, hi)
             st.setdefault("a_levels", {})[k] = a     # the scale on which the limits were decided
+        st["cpu"]["res"] = (cpu_seconds() - cpu0, st["n"], len(st["rec"]["time"]))
+        st["points_bench"] = list(st["points"])
+        # CAL_FINE (the proof only): each trip point bisected FINE_STEPS times more, from its bracket's
+        # two decisions, after every figure of the bench has been decided
+        st["phase"] = "fine"
+        st["fine"] = {}
+        for k in range(NCMP):
+            lo, hi = st["trips"][k]
+            for _ in range(FINE_STEPS):
+                mid = 0.5 * (lo + hi)
+                w = step(ctl, mid)
+                up, vin, _, _ = decode_decision(w, vec["latch"], q.fires_rising, vec[f"outp{k}"], vec.get(f"outn{k}"),
+                                                vec[f"plus{k}"], vec[f"minus{k}"], vdd, w["time"][-1])
+                st["points"].append((mid, vin, k))
+                if up:
+                    hi = mid
+                else:
+                    lo = mid
+            st["fine"][k] = (lo, hi)
         return True
 
     os.chdir(run_dir)
@@ -388,6 +468,11 @@ def main():
         sess.run(program, tstop)
     except OffsetError as e:
         raise BenchError(str(e))
+    # ngspice's own counts of the whole run (proof's bisections included), for the CPU record
+    n0 = len(sess.out)
+    Session.library().ngSpice_Command(b"rusage traniter tranpoints tranaccepts tranrejects")
+    stats = " ".join(" ".join(ln.split()) for ln in "".join(sess.out[n0:]).splitlines()
+                     if re.search(r"iterations|points|accepted|rejected", ln, re.I))
 
     rec = {k: np.array(v) for k, v in st["rec"].items()}
     rel = rising(rec["time"], rec["rst_n"], vdd / 2)
@@ -396,7 +481,7 @@ def main():
         raise BenchError("no release of RST_N or no rise of CAL_DONE in the record")
     cycles = len([x for x in rising(rec["time"], rec["clk"], vdd / 2) if rel[0] < x <= fin[0]])
     print(f"note: RST_N released at {rel[0] * 1e9:.1f} ns, CAL_DONE rose at {fin[0] * 1e9:.1f} ns")
-    a, _, misfit = fit_attenuation(st["points"], 1e-3)
+    a, _, misfit = fit_attenuation(st["points_bench"], 1e-3)
     worst, ok = 0.0, True
     for k in range(NCMP):
         print(f"code{k} = {st['codes'][k]}")
@@ -415,9 +500,30 @@ def main():
         a_k = st["a_levels"][k]
         ok = within(a_k * (lo - xk), a_k * (hi - xk), limit) and ok
     print(f"residual_max_mv = {worst * 1e3:.3f}")
-    cpu = cpu_seconds() - cpu0
+    if FINE_STEPS:
+        af, _, misf = fit_attenuation(st["points"], 1e-3)
+        for k in range(NCMP):
+            lo, hi = st["fine"][k]
+            xk = (k - 3) * DELTA
+            print(f"note: comparator {k}: trip point {af * (lo - xk) * 1e3:+.4f} .. {af * (hi - xk) * 1e3:+.4f} mV"
+                  f" after {FINE_STEPS} more bisections (x {lo * 1e3:+.4f} .. {hi * 1e3:+.4f} mV)")
+            print(f"trip{k}_fine_mv = {af * (0.5 * (lo + hi) - xk) * 1e3:.4f}")
+        print(f"note: attenuation with the fine decisions {af:.5f} (misfit {misf * 1e3:.3f} mV)")
+    cpu = st["cpu"]["res"][0]
+    c_cal, n_cal_hp, p_cal = st["cpu"]["cal"]
+    _, n_res_hp, p_res = st["cpu"]["res"]
     print(f"note: corner {corner}, mismatch seed {seed}, adder attenuation {a:.4f} (fit misfit "
-          f"{misfit * 1e3:.3f} mV); {st['n']} half periods in one ngspice run, {cpu:.0f} s CPU")
+          f"{misfit * 1e3:.3f} mV); {n_res_hp} half periods in one ngspice run, {cpu:.0f} s CPU: calibration "
+          f"{n_cal_hp} half periods, {p_cal} time points, {c_cal:.0f} s; residuals {n_res_hp - n_cal_hp} half periods, "
+          f"{p_res - p_cal} time points, {cpu - c_cal:.0f} s")
+    print(f"note: settings reltol {RELTOL}, chgtol {CHGTOL}, step ceiling {TMAX}, xtrtol {XTRTOL or 'unset (trtol 1)'},"
+          f" bypass {BYPASS}, klu {KLU}; {cpu_seconds() - cpu0:.0f} s CPU with the proof's bisections ({FINE_STEPS} a comparator)")
+    print(f"note: ngspice: {stats or 'no counts printed'}")
+    for msg, ns in st.get("unread", {}).items():
+        print(f"note: half periods whose decisions could not be read ({msg}...): {len(ns)}, "
+              f"{' '.join(str(n) for n in ns[:8])}{' ...' if len(ns) > 8 else ''}")
+    write_log(run_dir / "decisions.csv", st["log"])
+    np.save(run_dir / "timepoints.npy", rec["time"])       # the accepted time points, for the CPU record
     print(f"codes_ok = {1 if ok else 0}")
     print(f"cpu_s = {cpu:.1f}")
     if ok:
@@ -425,7 +531,113 @@ def main():
     return 0
 
 
+def read_run(folder):
+    """A finished run's printed figures ({name: value}) and its decisions.csv rows, from its folder
+    (signoff's spec/cal/<corner>). A missing or unparsed file fails."""
+    folder = Path(folder)
+    log = folder / "command.log"
+    if not log.is_file():
+        raise BenchError(f"no {log}")
+    figs = {}
+    for ln in log.read_text().splitlines():
+        m = re.match(r"^(\w+) = (\S+)$", ln.strip())
+        if m:
+            figs[m.group(1)] = float(m.group(2))
+    need = [f"code{k}" for k in range(NCMP)] + [f"residual{k}_mv" for k in range(NCMP)] + ["codes_ok", "cpu_s"]
+    missing = [n for n in need if n not in figs]
+    if missing:
+        raise BenchError(f"{log} lacks {' '.join(missing)}")
+    path = folder / "decisions.csv"
+    if not path.is_file():
+        raise BenchError(f"no {path}")
+    lines = path.read_text().splitlines()
+    head = lines[0].split(",")
+    if head[:4] != ["n", "t_sample", "phase", "x"] or len(head) != 4 + 2 * NCMP:
+        raise BenchError(f"{path}: unexpected columns {head[:6]}")
+    rows = []
+    for i, ln in enumerate(lines[1:]):
+        f = ln.split(",")
+        if len(f) != len(head):
+            raise BenchError(f"{path} line {i + 2}: {len(f)} fields, {len(head)} wanted")
+        try:
+            rows.append({"n": int(f[0]), "phase": f[2], "x": float(f[3]),
+                         "up": [int(f[4 + 2 * k]) for k in range(NCMP)],
+                         "vin": [float(f[5 + 2 * k]) for k in range(NCMP)]})
+        except ValueError:
+            raise BenchError(f"{path} line {i + 2} is not numeric")
+    if not rows:
+        raise BenchError(f"{path} holds no decisions")
+    return figs, rows
+
+
+def compare(folder_a, folder_b):
+    """Two runs of the bench side by side (the proof, design review CR-5): their figures, and their
+    decisions half period by half period. Returns (markdown lines, largest trip-point and residual
+    difference in mV, the first half period whose decisions differ or None)."""
+    fa, ra = read_run(folder_a)
+    fb, rb = read_run(folder_b)
+    out = ["| figure | run A | run B | B - A |", "|---|---|---|---|"]
+    worst = 0.0
+    for k in range(NCMP):
+        out.append(f"| code{k} | {fa[f'code{k}']:.0f} | {fb[f'code{k}']:.0f} | {fb[f'code{k}'] - fa[f'code{k}']:+.0f} |")
+    for name in ["cycles", "codes_ok"] + [f"residual{k}_mv" for k in range(NCMP)] + ["residual_max_mv"] \
+            + [f"trip{k}_fine_mv" for k in range(NCMP)]:
+        if name not in fa and name not in fb:
+            continue
+        va, vb = fa.get(name), fb.get(name)
+        if va is None or vb is None:
+            out.append(f"| {name} | {va} | {vb} | one run lacks it |")
+            worst = math.inf
+            continue
+        out.append(f"| {name} | {va:.4f} | {vb:.4f} | {vb - va:+.4f} |")
+        if name.endswith("_mv"):
+            worst = max(worst, abs(vb - va))
+    out.append(f"| cpu_s | {fa['cpu_s']:.1f} | {fb['cpu_s']:.1f} | |")
+    first = None
+    dv = {"cal": 0.0, "res": 0.0, "fine": 0.0}
+    n, dx = 0, 0.0
+    for a, b in zip(ra, rb):
+        # the inputs follow the decisions and the attenuation fitted to the inputs seen, so two runs'
+        # x differ a little where every decision is alike (their largest difference is printed)
+        if a["phase"] != b["phase"] or a["up"] != b["up"]:
+            first = a["n"]
+            break
+        n += 1
+        dx = max(dx, abs(a["x"] - b["x"]))
+        d = [abs(va - vb) for va, vb in zip(a["vin"], b["vin"]) if math.isfinite(va) and math.isfinite(vb)]
+        if d:
+            dv[a["phase"]] = max(dv[a["phase"]], max(d))
+    if first is None and len(ra) != len(rb):
+        first = min(len(ra), len(rb))
+    # past the bench's own decisions (the proof's bisections, phase 'fine'), decisions differ where two
+    # runs' trip points fall on either side of one bisection's input: the fine trip points judge those
+    if first is not None and first < len(ra) and ra[first]["phase"] == "fine":
+        out.append("")
+        out.append(f"The bench's own decisions (calibration and residuals) all alike; the proof's bisections part at"
+                   f" half period {first}, where the trip points lie on either side of an input.")
+        first_bench = None
+    else:
+        first_bench = first
+    out.append("")
+    out.append(f"Half periods alike (phase and all seven decisions): {n} of {len(ra)} / {len(rb)}"
+               + ("" if first is None else f"; the first to differ: {first}") + ".")
+    out.append("Largest difference of a comparator's input as it fired, over those half periods: "
+               + ", ".join(f"{ph} {v * 1e3:.4f} mV" for ph, v in dv.items())
+               + f"; of the inputs x, {dx * 1e6:.2f} uV.")
+    return out, worst, first_bench
+
+
 if __name__ == "__main__":
+    if len(sys.argv) == 4 and sys.argv[1] == "compare":
+        try:
+            lines, worst, first = compare(sys.argv[2], sys.argv[3])
+        except BenchError as e:
+            print(f"cal: {e}", file=sys.stderr)
+            sys.exit(1)
+        print("\n".join(lines))
+        print(f"\nlargest difference of a trip point or residual: {worst:.4f} mV;"
+              f" the bench's decisions {'all alike' if first is None else 'first differ at half period %d' % first}")
+        sys.exit(0 if worst <= 0.1 and first is None else 3)
     try:
         sys.exit(main())
     except (BenchError, OffsetError) as e:

@@ -32,7 +32,7 @@ tt --out /tmp/numerics_tt` and the same with `--corner fast_cold --out /tmp/nume
 from 01:27 to 01:38 UTC on 2026-12-22, on the work tree of 2026-12-22 (its circuit, decks and
 benches/numerics.py are those of commit 8c18875: 797 MOSFET instances, counted by `signoff sim
 signoff/ambrez.toml mosfets` on the same tree). S and S halved ran side by side, one thread each;
-the machine (8 cores) was shared with other sessions' runs: a sine run and a 2048-sample sine run
+the machine (8 cores) was shared with other runs of this work: a sine run and a 2048-sample sine run
 at tt, two cal runs at tt and trim samples at slow_cold (load average 7 to 10). Window: samples
 38..121 of benches/sine.sp (84 samples, 42 clock cycles, after 1.8 us of reset), 588 decisions a
 run. CPU a clock cycle counts the whole run (62 cycles with the reset).
