@@ -143,13 +143,13 @@ repair made for each and the test or run that covers it now.
      - Trapezoidal integration at reltol 3e-3 rang on the stiff switched nodes, and the
        comparators regenerated on the ringing: 8 thermometer bubbles and 26 decisions against
        inputs above 2 mV in 51 samples.
-     - Every whole-modulator deck (sine, dc, powerup) uses settings proven by a step-halving run
-       of the sine deck's window at tt: gear, reltol 1e-3, bypass, 1 ns step ceiling; the first
-       changed decision fell on a 0.36 mV input, a tie below the comparator's noise, and the
-       inputs agreed within 0.65 mV before it (doc/numerics.md). The trim and cal benches, whose
-       bisections resolve 0.1 mV on floating plates, add chgtol 1e-16, checked by halving there.
+     - Every whole-modulator deck (sine, dc, powerup) uses settings proven by step-halving runs
+       of the sine deck's window (84 samples) at tt and at fast_cold on the final circuit: gear,
+       reltol 1e-3, bypass, 1 ns step ceiling; no decision went against an input above 2 mV
+       (FC-13 below; doc/numerics.md). The trim and cal benches, whose bisections resolve their
+       limits on floating plates, add chgtol 1e-16, proven on their own figures (CR-5).
      - ``make numerics`` (benches/numerics.py, its own configuration benches/numerics.toml, kept
-       out of CI), recorded in doc/numerics.md.
+       out of CI, tt and fast_cold), recorded in doc/numerics.md.
    * - FC-2
      - high
      - The ideal figure beside the transistor SNDR ran the loop from a zero state at record
@@ -158,10 +158,10 @@ repair made for each and the test or run that covers it now.
      - RST_INT falls 1.5 ns after sampling instant n_start (36 in the sine deck, 1.8 us of reset; 24 in the dc deck), in the
        gap before the next phase, so that sample is the first whose transfer reaches the
        integrators; ``ideal_db`` replays the loop from zero states there (meas/loop.py
-       ``replay``). The CI record stays at 512 samples (bin 7, phase 0.3927 rad, chosen before the
-       first cut's transistor runs and not re-chosen): 1024 would take about 80 minutes of one
-       run (signoff/pending). ``make sine-long`` (2048 samples; tone chosen by ``python3 -m
-       meas.tone 2048 2`` before any run of it) is built, not run yet.
+       ``replay``). The record: two 512-sample records from two start states, pooled (CR-2);
+       bin and phases chosen before any transistor run of them and not re-chosen. ``make
+       sine-long`` (2048 samples; tone chosen by ``python3 -m meas.tone 2048 2`` before any run
+       of it) is recorded in the README.
      - ``sine`` (``ideal_db`` beside ``sndr_db``); tests/test_record.py (a record made by the
        ideal loop from the deck's start reads as the ideal figure; the first cut's reference
        differs by more than 1 dB).
@@ -256,6 +256,97 @@ repair made for each and the test or run that covers it now.
        as the known test offsets. With the calibration window of F-28 and the step of F-31 every
        residual is within 2.5 mV at the four corners (30 cycles).
      - ``cal`` at every corner.
+
+Review of CI's cost and of the numerics' proof
+==============================================
+
+The first cut's repairs did not land in CI's time; the landed design was measured again (17 runs
+of a 41.8-cycle window of the sine deck at tt under different integration settings) and its
+budgets reviewed, by reviewers who had no part in them; findings FC-12 to FC-14 and CR-1 to CR-5
+are in the shared review. What was done for each, and the test or run that covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Repair
+     - Test or run that covers it
+   * - FC-12
+     - high
+     - The locked whole-modulator work alone was about 500 CPU-minutes at 15.6 s a clock cycle
+       (1,273 MOSFETs); with the trim search (112 CPU-seconds a sample) and the co-simulated
+       calibration (about 27 CPU-minutes a corner) CI had no room.
+     - 797 MOSFET instances (the first cut 1,267): the capacitive trim (FC-8), the DAC drive inside
+       int1, clkgen's phase logic and its three strongest drivers as its own devices, int1's and
+       res2's phase buffers gone. The trim search about 25 CPU-seconds a sample, the co-simulated
+       calibration CAL_CPU (doc/numerics_cal.md). CI's time and each run's CPU in the README.
+     - The project row ``mosfets`` (benches/mosfets.py counts the MOSFET instances of the netlist
+       signoff simulates, from ``ambrez`` down; a cell defined nowhere fails it;
+       tests/test_mosfets.py); CI's log (each ``signoff run``'s time); the README's CPU table.
+   * - FC-13
+     - high
+     - "No decision may change" cannot pass: a loop's sequence diverges for good after one
+       sub-millivolt flip.
+     - The proof compares the decks' setting (gear, reltol 1e-3, bypass, 1 ns ceiling) with the
+       same setting halved over 84 samples (42 clock cycles) and lists every decision that differs
+       or goes against its own input, with that input: on the final circuit no decision went
+       against an input above 2 mV (largest 0.30 mV at tt, 0.86 mV at fast_cold); the first
+       differing decision fell on 0.05 mV at tt (a tie) and 0.66 mV at fast_cold.
+     - ``make numerics`` (tt and fast_cold), recorded in doc/numerics.md; the sine and dc decks
+       use the proven setting.
+   * - FC-14
+     - medium
+     - A deck with XSPICE devices runs at trtol 1 unless ``xtrtol`` is set, so a whole-modulator
+       power-up run through the co-simulated calibration costs several times a plain one.
+     - The power-up run is a make target whose result is recorded (``make powerup``); CI's
+       co-simulation holds the quantizer only (``cal``), its settings proven on its own figures
+       (doc/numerics_cal.md).
+     - ``make powerup`` (recorded in the README); ``cal`` at every corner.
+   * - CR-1
+     - high
+     - 700 MOSFETs was out of reach with the cuts first assigned (bottom-up about 767).
+     - The budget is at most 800 (aim 700): 797 instances today (quantizer 350, int1 236, clkgen
+       128, res2 64, bias 19); clkgen's unused complement inverters removed. The aim of 700 is not
+       reached: the comparators' helper devices are the next cut.
+     - The ``mosfets`` row (at most 800).
+   * - CR-2
+     - high
+     - A 512-sample record judges the 38 dB row on a fresh draw (40.7 +- 2.0 dB over start states).
+     - The sine bench (benches/sine.py) runs two 512-sample records side by side, as two one-thread
+       ngspice processes, from two start states fixed before its first run (bin 7; tone phases
+       0.3927 rad, chosen by the ideal loop before the first cut's runs, and 1.9635 rad, the shared
+       review's second start), and pools their in-band noise into ``sndr_db``; the ideal loop is
+       pooled the same way beside it (``ideal_db``). ``make sine-long`` (2048 samples in one
+       record) is recorded in the README.
+     - ``sine`` (sndr_transistors at tt); tests/test_sndr.py (pooling: noise powers add, either
+       order; one record pools to itself; no record fails).
+   * - CR-3
+     - high
+     - Only 78% of the CPU follows the device count, so 800 MOSFETs give about 9 s a cycle, and
+       ``-j`` above the cores starves the sine run.
+     - ``signoff run -j`` at the core count (.ci/run); the long runs start first (the lock's
+       order). Measured on this machine: 3.3 s a clock cycle at tt and 3.7 s at fast_cold at the
+       proven setting (doc/numerics.md), a third of the review's estimate on its machine.
+     - CI's log; the README's CPU table.
+   * - CR-4
+     - medium
+     - A capacitive trim's share of the adder's top plate lowers the adder's attenuation, and the
+       +-3 mV residual referred to the quantizer could pass the no-overload margin.
+     - Settled in the trim's own review (TR-1 to TR-6, TR2-1 below): a 0.8 V reference difference
+       (VREFP to VCMI) and an adder attenuation aimed at 1/6.2 (the trim bench measures 0.163 to
+       0.167 at slow_cold); the residual offsets at the quantizer are in the model, whose SNDR
+       (row 4) and 40 dB stretch CI judges at every corner.
+     - ``trimstep`` (the trim-step rows at every corner); ``model`` (residual offsets within half
+       a step, row 4).
+   * - CR-5
+     - medium
+     - The 2 mV decision proof is as coarse as the limits that the trim and cal benches judge.
+     - The trim and cal settings are proven on their own figures: trip points and residuals of a
+       run at half the tolerance, sample by sample (doc/numerics_trim.md, doc/numerics_cal.md).
+     - The records named; ``trim``, ``cal``.
 
 The new trim (FC-8): review of the architecture change
 ======================================================
