@@ -132,6 +132,8 @@ meas tran t_last when err=0.6m cross=LAST from=$&t_from to=$&t_end
 let settle_ns = (t_last - t_step) * 1e9
 let step_v = u1_end - u1_before
 print u1_before u1_end step_v settle_ns
+* the differential output around the step, for the datasheet's settling plot (doc/datasheet.py)
+wrdata settle.txt u1
 * DAC timing (review of the first cut, FC-9) at the step's transfer: the sampling instant (PH2D falling,
 * 397 ns), LATCH falling, path B's DAC enables (TB_N falling: its PMOS rails joined to VREFP; TB rising:
 * its NMOS rails joined to VREFN), and the bit D2 (changed by the bench at 399 ns) reaching its unit
