@@ -425,7 +425,7 @@ cellname create int1; load int1
 # --- the capacitor array: 16 x 5 places at PX x PY, unit (c, r) centred at (c*PX, r*PY). Rows bottom-up:
 # dummies; an/bn; Ci (CIP: top SUMN, bottom OUTP; CIN: top SUMP, bottom OUTN); ap/bp; dummies. ABBA
 # along each row over the 14 inner columns, so each path's centroid falls on the array's centre line.
-# A dummy is a unit with both plates joined on m4 (LVS drops it).
+# A dummy is a unit with both plates joined on m4, and every dummy is tied to VSS (LVS drops them).
 cellname create cdum; load cdum; inst cu 0 0; r metal4 1.4 -1.0 2.95 1.0
 load int1
 set PY 8.45; set NC 16; set NR 5; set H 2.625; set GAP [expr {$PY - 2*$H}]
@@ -473,6 +473,18 @@ foreach g {ap bp an bn cip cin} {
     }
   }
 }
+# the ring of dummies tied to VSS (a dummy left on a net of its own floats: no DC path, a singular
+# operating point, and a series coupling between the active plates beside it): an m4 bar along the
+# bottom and top rows, an m4 column left of the array (clear of the straps' ends) with stubs to the
+# left column's dummies, an m5 column over the right column's dummies (the straps run on past it on
+# m4), and the left column up to the VSS line on m5 over the upper channel (y 40.4)
+set XDL -6.0
+foreach rr [list 0 [expr {$NR-1}]] { hw metal4 [expr {$rr*$PY}] [expr {$XDL-0.5}] [expr {($NC-1)*$PX}] 1.0 }
+for {set rr 1} {$rr < $NR-1} {incr rr} { hw metal4 [expr {$rr*$PY}] $XDL -2.0 1.0 }
+vw metal4 $XDL 0.0 40.4 1.0
+set XDR [expr {($NC-1)*$PX - 0.73}]
+vw metal5 $XDR 0.0 [expr {($NR-1)*$PY}] 1.6
+for {set rr 0} {$rr < $NR} {incr rr} { via v4 $XDR [expr {$rr*$PY}] }
 # --- the four bank halves and the channels that sort the bottom plates onto them (m2 tracks, m3 drops)
 set YBT [expr {$TOPY + 0.8*15 + 24.5}]      ;# top halves' origin (their lower edge 0.8 above the last track)
 set YBB [expr {$BOTY - 0.8*15 - 24.5}]
@@ -705,6 +717,7 @@ hw metal2 $y [expr {$XC-31.0}] [expr {$XC-30.0}] 0.3
 hw metal2 $ORAIL(C1,VDD) [colx R vdd] [expr {$XC-33.6}] 0.3; via v2 [colx R vdd] $ORAIL(C1,VDD)
 hw metal2 $ORAIL(C4,VSS) [colx R vss] [expr {$XC-32.8}] 0.3; via v2 [colx R vss] $ORAIL(C4,VSS)
 vias {v3 v4} [colx L vss] 40.4; vias {v3 v4} [colx R vss] 40.4; hw metal5 40.4 [colx L vss] [colx R vss] 1.6
+via v4 $XDL 40.4   ;# the dummies' ring to VSS
 # --- the CMFB (xschem/cmfb_sc.sch) under the OTA, in two mirrored halves about the OTA's centre line:
 # the OUTP half (branches AP, BP and sense cap XCS1) to the right, the OUTN half mirrored to the left.
 # One half is drawn as cell cmh, origin on the centre line: per branch a cap and four switches (two on

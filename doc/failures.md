@@ -367,3 +367,23 @@ showed them (`signoff sim signoff/ambrez.toml BENCH --corner C` unless said othe
   ideal model at DC takes 0.4321 and compares its first 150 codes and its mean; sndr_db and
   mismatch_loss_db are means over six pairs of records, with the loss's standard error printed
   beside it.
+
+## F-33: the drawn int1's dummies floated; the whole modulator's operating point failed on its extraction
+- Seen: with int1's C extraction (a short dc deck at tt) the operating point hit a singular matrix
+  at a dummy unit's net; gmin and source stepping failed and a transient operating point took over
+  (529 s of analysis against 148 s, 386 s of it in the failed operating point). int1_settle on the
+  extraction did the same and still printed a figure, so the settling figures of signoff/int1.toml
+  before this fix came from a failed operating point.
+- Cause: the 38 dummy MIM units had their two plates joined but tied to nothing: 38 nets with only
+  capacitors on them and no DC path. Not the isolated p-wells: W and NX are tapped and driven, and
+  Magic gives their junction to the deep n-well as a linear capacitance (120 aF/um2).
+- Fix: layout/int1.tcl ties the ring of dummies to VSS (m4 bars along the bottom and top rows and
+  the left column, m5 over the right column, a via4 to the VSS line at y 40.4). DRC 0, LVS match,
+  area unchanged; the operating point converges by dynamic gmin stepping, as on the schematic.
+  Settling on the extraction (scratch runs of the short-deck study, 2026-12-22): 25.24 (tt),
+  31.98 (slow_hot), 27.10 (slow_cold), 19.98 ns (fast_cold).
+- F-21's cause, found on the way: the kit's diode_pw2dn model writes rs = 900e-12, which ngspice
+  divides by the instance's area in um2 (2.4 pohm for a 380 um2 well): its transient took 3.7 times
+  the Newton iterations, and the whole modulator stopped at 98 ps; with rs = 900 a copy runs. Magic's
+  sky130 technology has no pw2dn device and a schematic diode fails LVS, so the extraction's linear
+  overlap (about 46 fF against the model's 128 to 159 fF at tt) stands in for the junction.
