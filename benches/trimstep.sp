@@ -151,6 +151,21 @@ let lo6 = 0.444286
 let hi6 = 0.604286
 let lo7 = 0.214286
 let hi7 = 0.434286
+* each bracket's first ends, kept to check below that the search straddled its trip point
+let lo1o = lo1
+let hi1o = hi1
+let lo2o = lo2
+let hi2o = hi2
+let lo3o = lo3
+let hi3o = hi3
+let lo4o = lo4
+let hi4o = hi4
+let lo5o = lo5
+let hi5o = hi5
+let lo6o = lo6
+let hi6o = hi6
+let lo7o = lo7
+let hi7o = hi7
 echo "# run 1: adder 6 gain $&const.gain"
 let it = 0
 while const.it < 8
@@ -275,7 +290,23 @@ let bit2_lsb = 1e3*(tr0 - tr4)/step_x_mv
 let bit3_lsb = 1e3*(tr0 - tr8)/step_x_mv
 let carry_lsb = 1e3*(tr7 - tr8)/step_x_mv
 let adder_gain = gain
-print step_mv step_x_mv range_pos_mv range_neg_mv trip0_x_mv trip8_x_mv trip15_x_mv
-print bit0_lsb bit1_lsb bit2_lsb bit3_lsb carry_lsb adder_gain
+* a trip point outside its first bracket leaves one end of it unmoved: then the figures would be a
+* bracket's end, not a trip point, so none is printed and the rows fail for want of them
+let straddled = 1
+if (lo1 = lo1o) | (hi1 = hi1o) | (lo2 = lo2o) | (hi2 = hi2o) | (lo3 = lo3o) | (hi3 = hi3o)
+  let straddled = 0
+end
+if (lo4 = lo4o) | (hi4 = hi4o) | (lo5 = lo5o) | (hi5 = hi5o) | (lo6 = lo6o) | (hi6 = hi6o)
+  let straddled = 0
+end
+if (lo7 = lo7o) | (hi7 = hi7o)
+  let straddled = 0
+end
+if straddled = 1
+  print step_mv step_x_mv range_pos_mv range_neg_mv trip0_x_mv trip8_x_mv trip15_x_mv
+  print bit0_lsb bit1_lsb bit2_lsb bit3_lsb carry_lsb adder_gain
+else
+  echo "trimstep: a trip point lies outside its first bracket; no figure printed"
+end
 .endc
 .end
