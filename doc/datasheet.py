@@ -281,6 +281,14 @@ def main(argv=None):
           "![settling](datasheet_settling.png)", "",
           "The first integrator's output after the full-scale step (row 1's bench on the schematic, the run",
           f"above: {', '.join(settle_runs)}); row 1 on int1's extraction is signoff/int1.toml's settling_extracted.", "",
+          "## Schematics", "",
+          "Four leaf cells as drawn in xschem (`make sch-png` draws the pictures; each redrawn netlist holds",
+          "the same devices and nets as before the redraw, compared line by line and by netgen):", "",
+          "![ota_fc](sch_ota_fc.png)", "", "ota_fc: the folded-cascode OTA of both integrators.", "",
+          "![cmfb_sc](sch_cmfb_sc.png)", "", "cmfb_sc: the switched-capacitor common-mode feedback.", "",
+          "![comp_sa](sch_comp_sa.png)", "", "comp_sa: the StrongARM comparator with its SR latch.", "",
+          "![sw_boot](sch_sw_boot.png)", "", "sw_boot: the bootstrapped input switch.", "",
+          "## Layout", "",
           "![int1 layout](int1_layout.png)", "",
           "The drawn first integrator (layout/int1.tcl; `make layout` draws the picture).", ""]
     (DOC / "datasheet.md").write_text("\n".join(L) + "\n")

@@ -75,8 +75,11 @@ def trip_search(decide, lo, hi, resolution, levels=(), grow=4):
         raise OffsetError("trip_search: bracket [%g, %g], resolution %g" % (lo, hi, resolution))
     known_lo = known_hi = False
     width = hi - lo
+    # a bracket a power of two times the resolution wide halves down to the resolution itself, up
+    # to rounding: the small margin keeps rounding from deciding whether one more decision is made
+    stop = resolution * (1 + 1e-9)
     for _ in range(grow + 1):
-        while hi - lo > resolution:
+        while hi - lo > stop:
             mid = 0.5 * (lo + hi)
             if decide(mid):
                 hi, known_hi = mid, True

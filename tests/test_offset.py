@@ -310,3 +310,19 @@ def test_merge_parallel_joins_fingers_in_either_order_and_keeps_the_rest():
     assert not any(ln.startswith("X1 ") for ln in lines)
     assert sum(ln.startswith(("X2 ", "X3 ", "X4 ", "X5 ")) for ln in lines) == 4   # other gate, size, or m given
     assert lines[0].startswith(".subckt") and lines[-1] == ".ends"
+
+
+@pytest.mark.parametrize("lo", [0.004820000000000001, -0.00253, 0.0])
+def test_trip_search_stops_at_the_resolution_whatever_the_rounding(lo):
+    """A bracket four resolutions wide takes two halvings; at lo = 4.82 mV the floating-point
+    width after them is a hair above 1 mV, which made a third decision (found in the trim bench's
+    settings proof): the count must not depend on where the bracket lies."""
+    calls = []
+
+    def decide(x):
+        calls.append(x)
+        return x > lo + 3.5e-3           # a trip point in the top quarter: the low end moves up
+
+    a, b = trip_search(decide, lo, lo + 4e-3, 1e-3)
+    assert b - a == pytest.approx(1e-3)
+    assert len(calls) == 2 + 1          # two halvings, then the one end no decision had confirmed
