@@ -387,3 +387,12 @@ showed them (`signoff sim signoff/ambrez.toml BENCH --corner C` unless said othe
   the Newton iterations, and the whole modulator stopped at 98 ps; with rs = 900 a copy runs. Magic's
   sky130 technology has no pw2dn device and a schematic diode fails LVS, so the extraction's linear
   overlap (about 46 fF against the model's 128 to 159 fF at tt) stands in for the junction.
+
+## F-34: the trip-point bisection's stop rule left a step to rounding (meas/offset.py)
+- Seen: in the trim bench's settings proof (doc/numerics_trim.md), 17 of 100 samples made one
+  decision more at one setting than at the other with no decision changed, and their offset
+  before trim moved by 0.12 to 0.18 mV.
+- Cause: a bracket a power of two times the resolution wide halves down to the resolution itself;
+  `hi - lo > resolution` then compared two equal numbers up to rounding.
+- Fix: the stop test allows a relative 1e-9 (tests/test_offset.py: a bracket whose floating-point
+  width after two halvings is a hair above the resolution takes no third decision).

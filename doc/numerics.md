@@ -24,6 +24,10 @@ at the comparators. The inputs are read on the adders' top plates: a decision ag
 also carries what the comparator itself adds (its noise is not simulated; the deck has no mismatch
 and every trim at code 8), not only the solver's error.
 
+The trim and cal benches, whose figures are judged against +-3 mV, prove their settings on their
+own figures (design review CR-5): doc/numerics_trim.md (the trim bench, 100 samples at slow_cold
+at S and at S halved, and trip points to 1/32 mV) and doc/numerics_cal.md (the cal bench).
+
 ## The proof on the final circuit (2026-12-22)
 
 Run: `make numerics NUMERICS_OUT=/tmp`, which ran, one corner after the other,
