@@ -35,23 +35,26 @@ for each comparator k in turn, a bisection of its trip point about its threshold
 to its input by the adders' attenuation a (fitted to the top-plate differences that the
 comparators saw as they fired, against x): residual = a (x_trip - (k - 3) Delta). Where the
 bracket straddles +-$SIGNOFF_OFFSET_LIMIT_MV, the decision at the limit is made, so codes_ok
-comes from decisions. The brackets are 1 mV wide at the comparator's input, on whole millivolts:
-three decisions a comparator (a fourth only to confirm an end beyond +-SPAN, or to decide a limit that
-the refitted attenuation has moved more than 10 uV inside a bracket). The search's first input follows
-the read of the first decision made after CAL and HALF fell, with no half period between. The kit's
-standard cells (clkgen's, the load inverters) are simulated with their parallel fingers merged into
-one instance each (meas.offset.merge_parallel; the same circuit at nominal).
+comes from decisions. The brackets are 1 mV wide at the comparator's input, on whole
+millivolts: three decisions a comparator (a fourth only to confirm an end beyond +-SPAN, or to
+decide a limit that the refitted attenuation has moved more than 10 uV inside a bracket). The
+search's first input follows the read of the first decision made after CAL and HALF fell, with no
+half period between. The kit's standard cells (clkgen's, the load inverters) are simulated with
+their parallel fingers merged into one instance each (meas.offset.merge_parallel; the same circuit
+at nominal).
 
 Each half period the seven comparators decide at once, on one x: a decision informs only the
-comparator whose threshold x probes (the others are a threshold away, 55 mV through the adders, which
-their trims of at most 37 mV cannot undo, and decide as the thermometer code says), so the seven
-searches take their decisions in turn. In calibration the comparators decide once a period (clkgen
-keeps the window open through the other half period, doc/failures.md F-28); that idle half period's
-events (the sharing at P2D's fall, the comparators' reset as P1 rises) are the circuit's own and are
-simulated as they are. All seven decisions
-and inputs of every half period go to decisions.csv in the run's folder (the proof compares them), the
-accepted time points to timepoints.npy. `python3 benches/cal.py compare RUN_A RUN_B` sets two runs'
-folders side by side (doc/numerics_cal.md).
+comparator whose threshold x probes (once calibrated, every other comparator's trip point is a
+threshold or more away, 53 mV or more through the adders, and it decides as the thermometer code
+says), so the seven searches take their decisions in turn. In calibration the comparators decide
+once a period (clkgen keeps the window open through the other half period, doc/failures.md F-28);
+that idle half period's events (the sharing at P2D's fall, the comparators' reset as P1 rises)
+are the circuit's own and are simulated as they are.
+
+Records: all seven decisions and inputs of every half period go to decisions.csv in the run's
+folder, the accepted time points to timepoints.npy; `python3 benches/cal.py compare RUN_A RUN_B`
+sets two runs' folders side by side (the settings' proof, doc/numerics_cal.md). The simulator
+settings and their CAL_* variables are below (RELTOL ...).
 """
 import math
 import os
@@ -93,19 +96,20 @@ RESOLUTION = 1e-3              # trip-point bracket at the comparator's input: w
                                # bracket's ends fall on whole millivolts, so +-3 mV is decided
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # Simulator settings (design review FC-1, FC-14, CR-5; doc/numerics_cal.md holds their proof and CPU):
-# gear, reltol 1e-3, chgtol 1e-16 and a 1 ns step ceiling, as benches/trim.py (ngspice's default
-# chgtol, 1e-14 C, left millivolts on the top plates in calibration mode there); trtol 7, ngspice's
-# own, which a deck with 'A' devices (the logic and its bridges) only gets through the option xtrtol
-# (else ngspice runs it at trtol 1); bypass=1, as the trim bench; KLU, a solver, no tolerance. Proven
-# on this bench's own figures against reltol, chgtol, the step ceiling and trtol halved (trtol 3) without
-# bypass: the same codes, cycles and decisions, trip points within 0.1 mV. The CAL_* variables exist
-# for repeating that proof; CAL_FINE=n bisects every trip point n times more after the bench's own
-# figures (31 uV at the comparator for n = 5), which the proof compares.
-RELTOL = os.environ.get("CAL_RELTOL", "1e-3")
-TMAX = os.environ.get("CAL_TMAX", "1n")
-CHGTOL = os.environ.get("CAL_CHGTOL", "1e-16")
-XTRTOL = os.environ.get("CAL_XTRTOL", "7")         # "" leaves ngspice's trtol 1 for decks with 'A' devices
-BYPASS = os.environ.get("CAL_BYPASS", "1")
+# gear, reltol 5e-4, chgtol 5e-17, a 0.5 ns step ceiling and trtol 3, which a deck with 'A' devices
+# (the logic and its bridges) gets only through the option xtrtol (else ngspice lowers trtol to 1);
+# KLU, a solver (no tolerance: the same decisions as SPARSE, inputs within 2 uV); no bypass. Proven on
+# this bench's own figures against all four halved (reltol 2.5e-4, chgtol 2.5e-17, 0.25 ns, trtol 1)
+# at tt and slow_cold: the same codes, cycles and decisions, trip points within 0.1 uV at tt. The trim
+# bench's settings (reltol 1e-3, chgtol 1e-16, 1 ns, trtol 7, bypass) cost 2.4 times less here but
+# put trip points up to 0.094 mV from the converged ones at tt, at the 0.1 mV bound of CR-5. The CAL_*
+# variables exist for repeating the proof; CAL_FINE=n bisects every trip point n times more after
+# the bench's own figures (31 uV at the comparator for n = 5), which the proof compares.
+RELTOL = os.environ.get("CAL_RELTOL", "5e-4")
+TMAX = os.environ.get("CAL_TMAX", "0.5n")
+CHGTOL = os.environ.get("CAL_CHGTOL", "5e-17")
+XTRTOL = os.environ.get("CAL_XTRTOL", "3")         # "" leaves ngspice's trtol 1 for decks with 'A' devices
+BYPASS = os.environ.get("CAL_BYPASS", "0")
 KLU = os.environ.get("CAL_KLU", "1")
 FINE_STEPS = int(os.environ.get("CAL_FINE", "0"))
 LOGIC_OUTS = ["cal", "half", "rst_int"] + [f"trim{i}" for i in range(27, -1, -1)] + ["cal_done"]
@@ -379,7 +383,7 @@ def main():
                 row += [int(up), vin]
             except OffsetError as e:
                 row += [-1, float("nan")]
-                st.setdefault("unread", {}).setdefault(str(e)[:60], []).append(st["n"] - 1)
+                st.setdefault("unread", {}).setdefault((st["phase"], str(e)[:60]), []).append(st["n"] - 1)
         st["log"].append(row)
         return win
 
@@ -423,9 +427,8 @@ def main():
                 st["points"].append((x, vin, k))
                 return up
             a = atten()
-            # the resolution a hair wide: three halvings of 2 SPAN land on RESOLUTION, which rounding
-            # made a fourth halving in about half the comparators (a decision for a half-width bracket)
-            lo, hi = trip_search(dec, xk - SPAN / a, xk + SPAN / a, RESOLUTION / a * (1 + 1e-9))
+            # three halvings of 2 SPAN land on RESOLUTION (trip_search stops there whatever the rounding)
+            lo, hi = trip_search(dec, xk - SPAN / a, xk + SPAN / a, RESOLUTION / a)
             a = atten()
             for v in (-limit, limit):
                 xv = xk + v / a
@@ -519,9 +522,12 @@ def main():
     print(f"note: settings reltol {RELTOL}, chgtol {CHGTOL}, step ceiling {TMAX}, xtrtol {XTRTOL or 'unset (trtol 1)'},"
           f" bypass {BYPASS}, klu {KLU}; {cpu_seconds() - cpu0:.0f} s CPU with the proof's bisections ({FINE_STEPS} a comparator)")
     print(f"note: ngspice: {stats or 'no counts printed'}")
-    for msg, ns in st.get("unread", {}).items():
-        print(f"note: half periods whose decisions could not be read ({msg}...): {len(ns)}, "
-              f"{' '.join(str(n) for n in ns[:8])}{' ...' if len(ns) > 8 else ''}")
+    for (phase, msg), ns in st.get("unread", {}).items():
+        hp = sorted(set(ns))
+        what = ("in calibration (clkgen keeps the window open through every other half period there, F-28)"
+                if phase == "cal" else f"in phase {phase}")
+        print(f"note: comparator decisions not read {what}: {len(ns)} in {len(hp)} half periods"
+              f" ({msg}...): {' '.join(str(n) for n in hp[:6])}{' ...' if len(hp) > 6 else ''}")
     write_log(run_dir / "decisions.csv", st["log"])
     np.save(run_dir / "timepoints.npy", rec["time"])       # the accepted time points, for the CPU record
     print(f"codes_ok = {1 if ok else 0}")
@@ -543,6 +549,9 @@ def read_run(folder):
         m = re.match(r"^(\w+) = (\S+)$", ln.strip())
         if m:
             figs[m.group(1)] = float(m.group(2))
+        m = re.match(r"^note: comparator (\d): trip point (\S+) \.\. (\S+) mV after", ln.strip())
+        if m:
+            figs[f"bracket{m.group(1)}"] = (float(m.group(2)), float(m.group(3)))
     need = [f"code{k}" for k in range(NCMP)] + [f"residual{k}_mv" for k in range(NCMP)] + ["codes_ok", "cpu_s"]
     missing = [n for n in need if n not in figs]
     if missing:
@@ -592,6 +601,21 @@ def compare(folder_a, folder_b):
         out.append(f"| {name} | {va:.4f} | {vb:.4f} | {vb - va:+.4f} |")
         if name.endswith("_mv"):
             worst = max(worst, abs(vb - va))
+    # a fine trip point is known to its bracket: the two runs' trip points lie apart by at least the gap
+    # between their brackets and at most their span, which is what the proof judges
+    for k in range(NCMP):
+        ba, bb = fa.get(f"bracket{k}"), fb.get(f"bracket{k}")
+        if ba is None and bb is None:
+            continue
+        if ba is None or bb is None:
+            out.append(f"| trip{k} bracket | {ba} | {bb} | one run lacks it |")
+            worst = math.inf
+            continue
+        lo = max(0.0, bb[0] - ba[1], ba[0] - bb[1])
+        hi = max(bb[1] - ba[0], ba[1] - bb[0])
+        out.append(f"| trip{k} bracket | {ba[0]:+.4f} .. {ba[1]:+.4f} | {bb[0]:+.4f} .. {bb[1]:+.4f} |"
+                   f" {lo:.4f} to {hi:.4f} apart |")
+        worst = max(worst, hi)
     out.append(f"| cpu_s | {fa['cpu_s']:.1f} | {fb['cpu_s']:.1f} | |")
     first = None
     dv = {"cal": 0.0, "res": 0.0, "fine": 0.0}
@@ -635,7 +659,8 @@ if __name__ == "__main__":
             print(f"cal: {e}", file=sys.stderr)
             sys.exit(1)
         print("\n".join(lines))
-        print(f"\nlargest difference of a trip point or residual: {worst:.4f} mV;"
+        print(f"\nlargest difference of a trip point or residual (a fine trip point's: the most its bracket allows):"
+              f" {worst:.4f} mV;"
               f" the bench's decisions {'all alike' if first is None else 'first differ at half period %d' % first}")
         sys.exit(0 if worst <= 0.1 and first is None else 3)
     try:
