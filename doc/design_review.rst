@@ -282,7 +282,7 @@ are in the shared review. What was done for each, and the test or run that cover
      - 797 MOSFET instances (the first cut 1,267): the capacitive trim (FC-8), the DAC drive inside
        int1, clkgen's phase logic and its three strongest drivers as its own devices, int1's and
        res2's phase buffers gone. The trim search about 25 CPU-seconds a sample, the co-simulated
-       calibration CAL_CPU (doc/numerics_cal.md). CI's time and each run's CPU in the README.
+       calibration 5.6 to 6.7 CPU-minutes a corner (doc/numerics_cal.md). CI's time and each run's CPU in the README.
      - The project row ``mosfets`` (benches/mosfets.py counts the MOSFET instances of the netlist
        signoff simulates, from ``ambrez`` down; a cell defined nowhere fails it;
        tests/test_mosfets.py); CI's log (each ``signoff run``'s time); the README's CPU table.
@@ -344,8 +344,14 @@ are in the shared review. What was done for each, and the test or run that cover
    * - CR-5
      - medium
      - The 2 mV decision proof is as coarse as the limits that the trim and cal benches judge.
-     - The trim and cal settings are proven on their own figures: trip points and residuals of a
-       run at half the tolerance, sample by sample (doc/numerics_trim.md, doc/numerics_cal.md).
+     - Each bench's settings against the same halved, on its own figures. cal (reltol 5e-4,
+       chgtol 5e-17, 0.5 ns, xtrtol 3): codes, cycles and residuals equal, trip points within
+       0.031 mV (tt) and 0.094 mV (slow_cold) (doc/numerics_cal.md). trim (reltol 1e-3, chgtol
+       1e-16, 1 ns, bypass), 100 samples at slow_cold: codes equal, residual trip points within
+       0.065 mV, but two trip points before trim 0.111 and 0.114 mV apart and, at tt (where no
+       row runs it), the code-8 trip 0.19 mV: not met (signoff/pending, trim_settings_proof);
+       reltol 5e-4 passes where checked, at 31 to 34 CPU-seconds a sample against the plan's 30
+       (doc/numerics_trim.md).
      - The records named; ``trim``, ``cal``.
 
 The new trim (FC-8): review of the architecture change
