@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""powerup: the whole ambrez powered up as a user does it, with mismatch (issue "corners and
-mismatch", part 3).
+"""powerup: the whole ambrez powered up as a user does it, with mismatch (the plan's power-up run,
+architecture section 7; design review FC-14).
 
 A command bench (signoff runs it at tt, once for each fixed mismatch sample). It writes one ngspice deck
 in $SIGNOFF_DIR from $SIGNOFF_HEADER (models, corner, the sample's mismatch) and $SIGNOFF_NETLIST

@@ -1,4 +1,4 @@
-# The drawn first integrator (layout/int1.tcl, issue "corners and mismatch", part 4), built by
+# The drawn first integrator (layout/int1.tcl; architecture section 8), built by
 # `make all` (signoff/int1.toml and signoff/ambrez.toml read it); run from the project's root.
 #   make layout   build/layout/int1.gds, drawn by Magic from the kit's devices, and
 #                 build/layout/int1_lvs.spice, int1's netlist without its estimated wire loads
