@@ -396,3 +396,12 @@ showed them (`signoff sim signoff/ambrez.toml BENCH --corner C` unless said othe
   `hi - lo > resolution` then compared two equal numbers up to rounding.
 - Fix: the stop test allows a relative 1e-9 (tests/test_offset.py: a bracket whose floating-point
   width after two halvings is a hair above the resolution takes no third decision).
+
+## F-35: a planted fault's patch went stale with the schematic it patches
+- Seen: CI of commit 9b46ce3 (2026-12-22) failed signoff's fault check: tests/faults/ota_tail_length.patch
+  no longer applied ("1 out of 1 hunk FAILED") once ota_fc.sch was redrawn with wires.
+- Cause: the patch carried the old drawing's coordinates and neighbouring lines.
+- Fix: the patch written again against the redrawn ota_fc.sch (the same slip: the tail M0 at L=20);
+  checked on a copy: it applies, the netlist holds L=20, and the settling bench at tt gives no
+  settled figure. A redraw of a cell is now checked against every patch that touches it
+  (`patch --dry-run`) before CI.
