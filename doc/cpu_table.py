@@ -16,11 +16,11 @@ from pathlib import Path
 
 def run_span(folder):
     """(wall seconds, cpu seconds or None) of one run folder."""
-    times = [(p.stat().st_mtime, p) for p in folder.rglob("*") if p.is_file()]
-    if not times:
+    # the run's own files (a link to a built file, e.g. the logic for d_cosim, carries that file's times)
+    stats = [p.lstat() for p in folder.rglob("*") if p.is_file() and not p.is_symlink()]
+    if not stats:
         return 0.0, None
-    start = min(p.stat().st_ctime for _, p in times)
-    wall = max(t for t, _ in times) - start
+    wall = max(st.st_mtime for st in stats) - min(st.st_ctime for st in stats)
     cpu = None
     for name in ("command.log", "run.log"):
         log = folder / name
@@ -48,7 +48,8 @@ def main(argv):
             spans = [run_span(r) for r in runs]
             walls = [w for w, _ in spans]
             cpus = [c for _, c in spans if c is not None]
-            cpu = f"{sum(cpus) / 60:.1f} ({len(cpus)} run{"s" if len(cpus) != 1 else ""})" if cpus else "not printed"
+            plural = "s" if len(cpus) != 1 else ""
+            cpu = f"{sum(cpus) / 60:.1f} ({len(cpus)} run{plural})" if cpus else "not printed"
             print(f"| {Path(out).name} | {bench.name} | {len(runs)} | {sum(walls) / 60:.1f} | "
                   f"{max(walls, default=0) / 60:.1f} | {cpu} |")
     return 0
