@@ -90,7 +90,7 @@ T_SET = 29.4e-9                # and x changes this long after it
 T_RELEASE = 0.1e-6             # RST_N rises here (the quantizer has no bias or CM loop to settle:
                                # one period of decisions before it starts every latch from a decision)
 CYCLES_MAX = 40                # CAL_DONE must rise within this many cycles of the release
-A_PRIOR = 1 / 6.2              # the adders' attenuation aimed at (trim review, lead's decision)
+A_PRIOR = 1 / 6.2              # the adders' attenuation aimed at (the trim's review)
 SPAN = 4e-3                    # first bisection bracket about the threshold, at the comparator
 RESOLUTION = 1e-3              # trip-point bracket at the comparator's input: with SPAN, the
                                # bracket's ends fall on whole millivolts, so +-3 mV is decided

@@ -87,7 +87,7 @@ T_SAMPLE0 = 47e-9                        # first sampling instant: P1D falls
 T_READ = 20e-9                           # a decision is read this long after its sampling instant
 T_SET = 29.4e-9                          # and the next inputs change this long after it
 EDGE = 0.2e-9
-S_PRIOR = 5.0e-3                         # the trim step aimed at (trim review, lead's decision)
+S_PRIOR = 5.0e-3                         # the trim step aimed at (the trim's review)
 A_PRIOR = 1 / 6.2                        # the adder's attenuation aimed at (the same)
 RESOLUTION = 1e-3                        # residual's bracket at the comparator's input (V); the
                                          # limits inside it are decided (trip's levels)
@@ -105,9 +105,21 @@ STDCELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spi
 # (slow_cold, seeds 1 and 2, scratch runs of 2026-12-21) every decision the same where both runs
 # made it, the plates as each comparator fired within 0.05 mV, the residuals equal (-2.531 and
 # +0.515 mV), the offsets before trim within 0.13 mV (their bracket is 0.5 mV).
-RELTOL = os.environ.get("TRIM_RELTOL", "1e-3")
+# TRIM_BYPASS (1 or 0) and TRIM_KLU (1 or 0, the KLU solver) choose the rest. Against all three
+# tolerances halved (design review CR-5, doc/numerics_trim.md), reltol 1e-3 put the tt code-8 trip
+# point 0.19 mV off and two slow_cold trips before trim 0.11 mV apart; so the defaults are reltol
+# 5e-4 with KLU (bypass kept), which passes against its own halving (runs of 2026-12-22): the same
+# codes and votes in 100 of 100 slow_cold samples; every residual and offset before trim within
+# 0.1 mV but for ties on a bracket's edge; trip points to 1/32 mV within 0.1 mV on 18 seeds and both
+# nominal runs (tt's code-8 within 0.001 mV); bypass moves them 0.07 mV at most. It costs 1.11 to
+# 1.27 times reltol 1e-3's CPU side by side; with meas.offset.Session keeping ngspice's callback
+# thread's Python state (about a quarter of a sample's CPU had gone to making and destroying it) a
+# sample took 21 to 23 CPU-seconds with six runs on 8 cores, within the plan's 30.
+RELTOL = os.environ.get("TRIM_RELTOL", "5e-4")
 CHGTOL = os.environ.get("TRIM_CHGTOL", "1e-16")
 TMAX = os.environ.get("TRIM_TMAX", "1n")
+BYPASS = os.environ.get("TRIM_BYPASS", "1")
+KLU = os.environ.get("TRIM_KLU", "1")
 
 
 def env(name, required=True):
@@ -342,7 +354,8 @@ def deck(c, run_dir, header, vdd, tstop):
          ".include %s" % os.path.join(ROOT, "spice", "clkgen.spice"),
          ".include %s" % std,
          ".include %s" % os.path.join(run_dir, "quant_trim.spice"),
-         ".options method=gear reltol=%s chgtol=%s bypass=1" % (RELTOL, CHGTOL),
+         ".options method=gear reltol=%s chgtol=%s" % (RELTOL, CHGTOL)
+         + (" bypass=1" if BYPASS == "1" else "") + (" klu" if KLU == "1" else ""),
          "vdd vdd 0 {vdd}",
          "vrp vrefp_s 0 %g" % VREFP, "rrp vrefp_s vrefp 10",
          "vrn vrefn_s 0 %g" % VREFN, "rrn vrefn_s vrefn 10",
@@ -653,6 +666,8 @@ def main():
           % (os.environ.get("SIGNOFF_CORNER"), seed, st["n"], cpu))
     print("# noise_mv is an estimate from .op and .noise of the input device along its integration bias"
           " (t_int %.2f ns, mean gm %.3g S); ngspice has no periodic noise analysis" % (st["tint"] * 1e9, st["gm_mean"]))
+    print("# settings: reltol %s, chgtol %s, step ceiling %s, bypass %s, klu %s; load average %.2f at the end"
+          % (RELTOL, CHGTOL, TMAX, BYPASS, KLU, os.getloadavg()[0]))
     print("# search (trial code: votes): " + " ".join("%d:%s" % (cd, "".join("1" if x else "0" for x in v)) for cd, v in st["trace"]))
     print("# residual bracket %.3f .. %.3f mV; attenuation fit misfit %.3f mV" % (res_lo * mv, res_hi * mv, misfit * mv))
     figs = {

@@ -346,12 +346,13 @@ are in the shared review. What was done for each, and the test or run that cover
      - The 2 mV decision proof is as coarse as the limits that the trim and cal benches judge.
      - Each bench's settings against the same halved, on its own figures. cal (reltol 5e-4,
        chgtol 5e-17, 0.5 ns, xtrtol 3): codes, cycles and residuals equal, trip points within
-       0.031 mV (tt) and 0.094 mV (slow_cold) (doc/numerics_cal.md). trim (reltol 1e-3, chgtol
-       1e-16, 1 ns, bypass), 100 samples at slow_cold: codes equal, residual trip points within
-       0.065 mV, but two trip points before trim 0.111 and 0.114 mV apart and, at tt (where no
-       row runs it), the code-8 trip 0.19 mV: not met (signoff/pending, trim_settings_proof);
-       reltol 5e-4 passes where checked, at 31 to 34 CPU-seconds a sample against the plan's 30
-       (doc/numerics_trim.md).
+       0.031 mV (tt) and 0.094 mV (slow_cold) (doc/numerics_cal.md). trim: reltol 1e-3 put two
+       trip points before trim 0.11 mV apart and the tt trip 0.19 mV; reltol 5e-4 with KLU (the
+       default now) against its halving, 100 samples at slow_cold: codes and votes equal, every
+       residual and offset before trim within 0.1 mV but for ties on a bracket's edge, trip points
+       to 1/32 mV within 0.1 mV on 18 seeds and both nominal runs (doc/numerics_trim.md); about 21
+       to 25 CPU-seconds a sample once the Python side of the ngspice session kept its thread
+       state (it had spent a quarter of the CPU making and destroying it).
      - The records named; ``trim``, ``cal``.
 
 The new trim (FC-8): review of the architecture change

@@ -461,7 +461,21 @@ class Session:
         return cls._lib
 
     # callbacks (ngspice's background thread)
+    _held = set()
+
+    def _hold(self):
+        """Keep ngspice's background thread's Python thread state alive across callbacks: ctypes
+        makes and destroys one a callback (an mmap and a munmap each, about a quarter of a trim
+        sample's CPU in the kernel, doc/numerics_trim.md); one extra PyGILState_Ensure, never
+        released, keeps the state that ctypes' own Ensure and Release then reuse. The decisions are
+        the same with and without it."""
+        i = threading.get_ident()
+        if i not in Session._held:
+            Session._held.add(i)
+            ctypes.pythonapi.PyGILState_Ensure()
+
     def _char(self, s, ident, user):
+        self._hold()
         self.out.append(s.decode(errors="replace"))
         return 0
 
@@ -481,6 +495,7 @@ class Session:
         return 0
 
     def _vsrc(self, value, t, name, ident, user):
+        self._hold()
         s = self.src.get(name.decode().lower())
         if s is None:
             self.unknown.add(name.decode())
@@ -490,6 +505,7 @@ class Session:
         return 0
 
     def _data(self, p, n, ident, user):
+        self._hold()
         try:
             v = p.contents
             if self.names is None:

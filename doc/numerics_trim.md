@@ -3,8 +3,249 @@
 Part of the record in doc/numerics.md. CR-5 asks that the trim and cal benches' settings be proven on their own
 figures: trip points and residuals within 0.1 mV of a run at half the tolerance, with the same
 codes, and the CPU budget (30 CPU-seconds a trim sample) holding at those settings. This note is the
-trim bench's part; the cal bench (benches/cal.py, the same three settings and the same defaults)
-was not run here.
+trim bench's part (the cal bench's is doc/numerics_cal.md). It holds two proofs, the later first:
+the setting A (reltol 5e-4 with KLU; runs of 03:45 to 04:18 UTC on 2026-12-22), the bench's
+default since then, then the record of the earlier setting S (runs of 01:20 to 02:33 UTC the same
+day).
+
+## A: reltol 5e-4 with KLU (runs of 03:45 to 04:18 UTC, 2026-12-22)
+
+**Verdict.** A passes the figures' criterion against A halved, at slow_cold over all 100 samples
+and in the nominal runs at slow_cold and tt. As the tree stood then it did not hold the CPU budget:
+1.11 to 1.27 times S's CPU side by side, 27.0 to 42.2 s a sample (median 31.3 s, 72 of 100 over
+30 s) with about six runs on the 8 cores. About a quarter of each sample's CPU went to the Python
+side of meas.offset.Session, which made and destroyed a thread state at every callback from
+ngspice's thread; with that mended (the state kept, the decisions byte-identical) A took 21.1 to
+23.1 s a sample at load 6, and it became the bench's default. A check run after the change
+(`signoff sim signoff/ambrez.toml trim --corner slow_cold --samples 6 -j 6`, 04:22 UTC, load about
+2): 21.1 to 25.0 s a sample, residuals within 0.002 mV of CI's run of S on the same six seeds.
+CI's figures are in the README.
+
+- **Codes and votes:** the same in 100 of 100 samples and in both nominal runs. Every decision is
+  the same in 93 of 100 samples.
+- **residual_mv:** within 0.008 mV in 96 of 100 samples. The other four are ties on a bracket's
+  edge, and each input is within 0.016 mV of the trip point:
+  - seeds 56, 68 and 70 differ by half a bracket (0.51 mV), on the -2 mV stretch limit;
+  - seed 81 differs by a whole bracket (1.03 mV), on the split at 0.
+- **offset_before_mv:** within 0.07 mV in 96 of 100 samples. The other four are ties on a
+  bracket's edge:
+  - seeds 52, 1 and 33 differ by 0.50, 0.43 and 0.36 mV; the edge's input is within 0.02 to
+    0.045 mV of the trip point;
+  - seed 70 differs by 0.14 mV, because its search starts from its residual.
+- **The 1/32 mV trip points** of the 13 seeds of the proof of S and the two nominal runs agree
+  within 0.1 mV. The largest gaps are 0.099 mV (seed 59's residual) and 0.076 mV (seed 33's
+  offset before trim).
+  - At tt, the code-8 trip point agrees within 0.0004 mV. S put it 0.19 mV off.
+  - The trips at codes 0 and 15 agree within 0.06 mV.
+- **bypass** does not move the figures at reltol 5e-4. A against A without bypass (B):
+  - the nominal run at tt, to 1/32 mV: within 0.07 mV on every trip point (code-8 residual
+    0.032 mV);
+  - seeds 45, 74, 1 and 59 with the bench's brackets: the same decisions, the plates within
+    0.019 mV at equal inputs. The exception is seed 1's search before trim, which starts 0.26 mV
+    apart in x (below).
+  - B costs 1.32 to 1.63 times S.
+- **KLU** saves little here. A (KLU) costs 1.11 to 1.27 times S. The same reltol with SPARSE cost
+  1.13 to 1.34 times S in the record below, on the earlier circuit under another load.
+- **Where the CPU goes:** about a quarter of every sample's CPU, at any setting, is Python
+  creating and destroying a thread state for each callback from ngspice's background thread
+  (meas/offset.py, `Session`). That is not in this bench's files. With that churn removed in a
+  scratch copy, the decisions are byte-identical and A takes 21.1 to 23.1 s a sample. See "CPU a
+  sample" below.
+
+### Settings
+
+    A:         .options method=gear reltol=5e-4 chgtol=1e-16 bypass=1 klu      .tran 0.1n T 0 1n
+    A halved:  .options method=gear reltol=2.5e-4 chgtol=5e-17 bypass=1 klu    .tran 0.1n T 0 0.5n
+
+- A is S with reltol halved and the KLU solver. abstol, vntol and trtol stay at ngspice's
+  defaults on both sides.
+- The bench now reads two more variables, TRIM_BYPASS (1 or 0) and TRIM_KLU (1 or 0). Their
+  defaults are S's: bypass on, SPARSE. It prints its settings and the load average at its end in
+  a `# settings:` line.
+- Every run's trim.sp was read for its `.options` and `.tran` lines. Every trim.log of a KLU run
+  says "Using KLU as Direct Linear Solver".
+
+### What was run
+
+Every run is on the tree as it stands (the circuit of commit 0cd555a, unchanged since), from
+03:45:50 UTC on 2026-12-22, when CI's run on this machine had ended. At most six runs were made at
+once, one thread each, on 8 cores, with a load average of 5.3 to 6.6 (3.4 to 5 in the first two
+minutes). Scratch scripts are in /tmp/trimproof2: modes.sh, job.sh, sig.sh, sched.py, an.py.
+
+- **The samples:** `signoff sim signoff/ambrez.toml trim --corner slow_cold --samples 100 -j N
+  --out /tmp/trimproof2/sig_A` (N = 2), and likewise `sig_AH` (N = 3). Each ran with all five
+  TRIM_* variables set: for A, TRIM_RELTOL=5e-4 TRIM_CHGTOL=1e-16 TRIM_TMAX=1n TRIM_BYPASS=1
+  TRIM_KLU=1; for A halved, 2.5e-4, 5e-17, 0.5n, 1, 1.
+  - The two ran side by side: A halved at 03:45 to 04:11, A at 03:48 to 04:15.
+  - The row figures were: offset_after_cal_2mv 0.79 (A) and 0.76 (A halved); spread before trim
+    5.902 and 5.906 mV.
+- **Nominal runs:** `signoff sim signoff/ambrez.toml trim --corner C --samples 0 -j 1 --out
+  /tmp/trimproof2/sig_{A,AH}_nom_C`, at slow_cold and tt.
+- **Trip points to 1/32 mV:** a copy of benches/trim.py in /tmp/trimproof2/fine whose only change
+  is the two brackets, `RESOLUTION = 1e-3 / 32` and `RESOLUTION_BEFORE = 0.5e-3 / 16`. It ran at A
+  and A halved on:
+  - the two nominal runs;
+  - the 13 seeds of the proof of S: 59, 73, 74, 18, 72, 29, 45, 27, 90, 4, 50, 1 and 56;
+  - the seeds whose printed figures differed: 33, 52, 68, 70 and 81.
+
+  It ran from the project's root as signoff runs a command bench, with each seed's header.spice
+  (byte-equal to CI's of 03:26) and the cells.spice of the signoff runs (byte-equal to CI's).
+- **CPU side by side:**
+  - seeds 45, 74, 1 and 59 at S, A and B, each seed's three runs started together;
+  - seeds 45, 74, 1 and 59 at S and A together, with the scratch copy /tmp/trimproof2/gil, whose
+    meas/offset.py keeps ngspice's thread's Python state.
+- **A diagnosis:** seed 45 at A under `strace -f -c` and under `perf record`
+  (/tmp/trimproof2/runs/diag_*).
+
+### The samples, at the bench's own brackets (slow_cold, 100 of 100 seeds)
+
+- Codes, search votes and offset_ok: the same in 100 of 100 (offset_ok 98 and 98).
+- offset_ok_stretch: 79 at A, 76 at A halved (seeds 56, 68 and 70, below).
+- residual_mv within 0.008 mV, and offset_before_mv within 0.07 mV, in every sample but these seven:
+
+| seed | code | residual_mv A / A halved | bracket A / A halved (mV) | offset_before_mv A / A halved | offset_ok_stretch | first decision that differs (x, plates as the comparator fired, decision) | input at the comparator A / A halved (mV) | trip point at 1/32 mV A / A halved (mV) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 10 | 0.5147 / 0.5173 | 0.000..1.029 / 0.000..1.035 | **10.29 / 10.72** | 1 / 1 | #12, code 8 (before trim): x 577.781 / 577.038 mV, plates 10.849 / 10.723 mV, above / below | 10.540 / 10.473 | 10.560 / 10.580 |
+| 33 | 7 | 1.512 / 1.515 | 1.030..1.994 / 1.027..2.003 | **-3.662 / -3.300** | 1 / 1 | #13, code 8 (before trim): x 493.356 / 493.227 mV, plates -3.267 / -3.287 mV, above / below | -3.474 / -3.487 | -3.518 / -3.442 |
+| 52 | 8 | 1.515 / 1.520 | 1.035..1.996 / 1.032..2.007 | **1.765 / 1.269** | 1 / 1 | #13, code 8 (before trim): x 523.364 / 523.412 mV, plates 1.478 / 1.498 mV, below / above | 1.515 / 1.520 | 1.551 / 1.547 |
+| 56 | 8 | **-1.515 / -2.029** | -2.000..-1.031 / -2.053..-2.005 | -1.765 / -1.778 | **1 / 0** | #12, code 8 (the -2 mV level): x 502.253 / 502.180 mV, plates -1.846 / -1.847 mV, below / above | -2.000 / -2.005 | -1.998 / -1.998 |
+| 68 | 8 | **-1.514 / -2.030** | -1.999..-1.028 / -2.058..-2.002 | -1.763 / -1.780 | **1 / 0** | #12, code 8 (the -2 mV level): x 502.237 / 502.220 mV, plates -2.048 / -2.038 mV, below / above | -1.999 / -2.002 | -1.996 / -1.993 |
+| 70 | 9 | **-1.516 / -2.030** | -1.999..-1.033 / -2.062..-1.998 | **2.920 / 2.777** | **1 / 0** | #12, code 9 (the -2 mV level): x 502.284 / 502.275 mV, plates 2.702 / 2.712 mV, below / above | -1.999 / -1.997 | -1.953 / -2.001 |
+| 81 | 8 | **0.5167 / -0.5158** | 0.000..1.033 / -1.032..0.000 | 0.2668 / 0.2333 | 1 / 1 | #9, code 8 (the residual's first step, at 0): x 514.286 in both, plates 0.520 / 0.534 mV, below / above | 0.000 / 0.000 | +0.016 / -0.016 |
+
+(The input at the comparator is the run's adder_atten times x minus 3 Delta. The trip point is the
+1/32 mV run's residual_mv for the residual's searches and its offset_before_mv for the search before
+trim. The plates include the comparator's own offset.)
+
+Each of the seven is a tie on a bracket's edge:
+
+- **Seeds 56, 68, 70 and 81.** The two runs decided at the same level (the -2 mV stretch limit,
+  or 0) and went opposite ways. The inputs lie within 0.016 mV of that level. The trip points at
+  1/32 mV are within 0.007 mV of it (seeds 56 and 68 on both sides, 81 on both sides, 70 at A
+  halved); seed 70's is within 0.047 mV at A. The two runs' trip points agree within 0.048 mV.
+- **Seeds 1, 33 and 52.** The search before trim starts from the residual and the running fit of
+  the attenuation, which rests on the three or four decisions made so far. That fit differs by a
+  few tenths of a percent between the runs, so the two searches probe different x, 0.05 to
+  0.7 mV apart (0.01 to 0.12 mV at the comparator). Their 0.5 mV brackets then lie on different
+  grids. Where the trip point falls between the grids' edges, the figures differ by up to one
+  bracket.
+  - In each seed, the edge that decided is within 0.045 mV of the run's trip point: A's edge in
+    seed 1 (0.020 mV) and both runs' edges in seeds 33 and 52.
+  - The two runs' trip points agree within 0.076 mV.
+  - Seed 70's offset before trim moves by 0.14 mV for the same reason: its search starts from the
+    residual, which the -2 mV tie moved.
+
+### Nominal runs, at the bench's own brackets
+
+| corner | code | votes | residual_mv A / A halved | offset_before_mv A / A halved | step_mv | range_pos_mv | range_neg_mv | decision_ns | decisions | cpu_s A / A halved |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | 8 / 8 | the same | 0.5150 / 0.5151 | 0.2641 / 0.2653 | 4.866 / 4.811 | 38.49 / 38.60 | -34.49 / -33.57 | 1.845 / 1.857 | 25 / 25 | 41.91 / 55.80 |
+| tt | 8 / 8 | the same | 0.5025 / 0.5016 | 0.2520 / 0.2520 | 5.070 / 5.061 | 40.53 / 40.38 | -35.52 / -35.53 | 0.9097 / 0.9134 | 25 / 25 | 44.08 / 61.47 |
+
+The residual and the offset before trim agree within 0.0012 mV at both corners. The ranges are
+trip points 34 to 41 mV from code 8's, bracketed to 1 mV.
+
+- At tt every decision is the same. The codes-0 and -15 searches probe x up to 0.5 mV apart,
+  because they start from the fitted attenuation (0.1621 against 0.1618), and range_pos_mv moves
+  by 0.15 mV.
+- At slow_cold the code-15 search starts 0.38 mV apart in x. Its brackets fall either side of the
+  trip point (decision 24: x 311.256 / 310.880 mV, plates +0.034 / -0.025 mV). range_neg_mv moves
+  by 0.92 mV, a bracket less the grids' offset.
+
+The same trip points at 1/32 mV agree within 0.06 mV (below).
+
+### The trip points themselves (1/32 mV brackets, scratch copy of the bench)
+
+| run | code A / A halved | search votes (the same on both sides) | residual_mv A / A halved (diff) | offset_before_mv A / A halved (diff) | step_mv | range_pos_mv | range_neg_mv | cpu_s A / A halved |
+|---|---|---|---|---|---|---|---|---|
+| nominal, slow_cold | 8 / 8 | 8:00 12:11 10:11 9:11 | 0.2413 / 0.2414 (+0.000) | 0.2569 / 0.2570 (+0.000) | 4.852 / 4.849 | 38.78 / 38.72 (-0.060) | -34.00 / -34.02 (-0.020) | 68.29 / 105.6 |
+| **nominal, tt** | 8 / 8 | 8:00 12:11 10:11 9:11 | **0.3607 / 0.3611 (+0.000)** | **0.3763 / 0.3767 (+0.000)** | 5.062 / 5.068 | 40.48 / 40.54 (+0.060) | -35.44 / -35.47 (-0.030) | 74.98 / 106.2 |
+| 59 | 10 / 10 | 8:00 12:11 10:00 11:11 | 1.243 / 1.144 (**-0.099**) | 10.84 / 10.78 (-0.060) | | | | 42.66 / 62.09 |
+| 73 | 7 / 7 | 8:11 4:00 6:00 7:00 | -0.2412 / -0.2400 (+0.001) | -4.831 / -4.786 (+0.045) | | | | 41.63 / 59.76 |
+| 74 | 7 / 7 | 8:11 4:00 6:00 7:00 | 2.311 / 2.304 (-0.007) | -2.767 / -2.776 (-0.009) | | | | 43.66 / 59.50 |
+| 18 | 8 / 8 | 8:00 12:11 10:11 9:11 | -0.4988 / -0.5012 (-0.002) | -0.4831 / -0.5168 (-0.034) | | | | 39.06 / 56.11 |
+| 72 | 8 / 8 | 8:00 12:11 10:11 9:11 | -0.4987 / -0.4985 (+0.000) | -0.5143 / -0.5142 (+0.000) | | | | 39.48 / 57.17 |
+| 29 | 7 / 7 | 8:11 4:00 6:00 7:00 | 1.557 / 1.561 (+0.004) | -3.153 / -3.158 (-0.005) | | | | 43.39 / 64.10 |
+| 45 | 7 / 7 | 8:11 4:00 6:00 7:00 | -2.368 / -2.331 (+0.037) | -7.384 / -7.320 (+0.064) | | | | 46.98 / 61.86 |
+| 27 | 6 / 6 | 8:11 4:00 6:00 7:101 | 2.074 / 2.075 (+0.001) | -7.804 / -7.818 (-0.014) | | | | 47.95 / 64.18 |
+| 90 | 10 / 10 | 8:00 12:11 10:00 11:11 | -2.461 / -2.461 (+0.000) | 7.301 / 7.321 (+0.020) | | | | 42.99 / 63.36 |
+| 4 | 10 / 10 | 8:00 12:11 10:100 11:11 | -2.075 / -2.077 (-0.002) | 7.520 / 7.530 (+0.010) | | | | 44.47 / 62.04 |
+| 50 | 7 / 7 | 8:11 4:00 6:00 7:00 | 1.304 / 1.301 (-0.003) | -3.309 / -3.315 (-0.006) | | | | 41.04 / 58.21 |
+| 1 | 10 / 10 | 8:00 12:11 10:00 11:11 | 0.7881 / 0.7943 (+0.006) | 10.56 / 10.58 (+0.020) | | | | 41.73 / 58.27 |
+| 56 | 8 / 8 | 8:00 12:11 10:11 9:11 | -1.998 / -1.998 (+0.000) | -1.982 / -1.983 (-0.001) | | | | 42.88 / 58.80 |
+| 33 | 7 / 7 | 8:11 4:00 6:00 7:00 | 1.271 / 1.264 (-0.007) | -3.518 / -3.442 (+0.076) | | | | 42.31 / 59.36 |
+| 52 | 8 / 8 | 8:00 12:11 10:11 9:11 | 1.567 / 1.562 (-0.005) | 1.551 / 1.547 (-0.004) | | | | 42.19 / 65.02 |
+| 68 | 8 / 8 | 8:00 12:11 10:11 9:11 | -1.996 / -1.993 (+0.003) | -1.981 / -1.977 (+0.004) | | | | 45.28 / 58.51 |
+| 70 | 9 / 9 | 8:00 12:11 10:11 9:00 | -1.953 / -2.001 (-0.048) | 2.872 / 2.919 (+0.047) | | | | 41.61 / 60.71 |
+| 81 | 8 / 8 | 8:00 12:11 10:11 9:11 | 0.0161 / -0.0161 (-0.032) | 0.0005 / -0.0005 (-0.001) | | | | 40.14 / 57.90 |
+
+Every pair agrees within 0.1 mV.
+
+- The largest gap is seed 59's residual, 0.099 mV. Its two brackets are 1/32 mV each, so the gap
+  is known to about +-0.03 mV. That seed's trip points 10 mV from zero were the ones that moved
+  0.114 mV between S and S halved.
+- Where the code is 8, the residual and the offset before trim are the same trip point measured
+  twice in one run. They agree within 0.017 mV.
+- The seeds were picked on the earlier circuit, so some no longer lie near a limit: the redrawn
+  cells give seed 74 code 7 and a residual of +2.3 mV.
+
+### CPU a sample
+
+cpu_s is the bench's own figure: the user and system CPU of the bench and its ngspice. The load
+average is the bench's own print at its end.
+
+| seed | S | A | B (A without bypass) | A / S | B / S | load |
+|---|---|---|---|---|---|---|
+| 45 | 28.18 | 32.67 | 37.12 | 1.16 | 1.32 | 3.4 |
+| 74 | 26.90 | 34.09 | 40.23 | 1.27 | 1.50 | 4.5 |
+| 1 | 24.40 | 29.61 | 34.60 | 1.21 | 1.42 | 5.0 |
+| 59 | 31.08 | 34.59 | 50.61 | 1.11 | 1.63 | 5.6 |
+| all 100 (sig_A, sig_AH) | | 26.96 to 42.18, median 31.34, 72 over 30 | A halved: 38.75 to 62.60, median 44.70 | | | 5.3 to 6.6 |
+
+- In CI's run on this machine (`.ci/run` on commit 9b46ce3, its trim samples at 03:26 to 03:33
+  UTC, about eight runs side by side), S took 21.98 to 31.85 s a sample, mean 25.64, 3 of 100
+  over 30 s. For seeds 45, 74, 1 and 59 that was 25.62, 25.48, 27.93 and 26.62 s.
+- At 1.11 to 1.27 times that, A would take about 24 to 40 s a sample in CI.
+
+**Where the CPU goes** (seed 45 at A; /tmp/trimproof2/runs/diag_*):
+
+- perf: 60% of the samples in libngspice and 22% in the kernel. Python's own interpreter takes 5%.
+- strace: 684,479 mmap and 684,822 munmap calls, and 684,453 gettid calls. That is one of each
+  for every callback from ngspice's background thread (the external sources' values at every
+  load and every accepted time point).
+- The cause: ctypes enters Python from a foreign thread with PyGILState_Ensure. With no thread
+  state kept for that thread, each callback creates one (with its frame stack, an mmap) and
+  deletes it. The bench's time.txt shows 6 to 8 s of system CPU a sample.
+
+**The same runs with that churn removed** (scratch: /tmp/trimproof2/gil/meas/offset.py, where each
+callback first calls `ctypes.pythonapi.PyGILState_Ensure()` once for its thread and never releases
+it; not in the tree):
+
+| seed | S | A | A / S | load |
+|---|---|---|---|---|
+| 45 | 19.00 | 21.10 | 1.11 | 5.7 |
+| 74 | 19.07 | 21.35 | 1.12 | 5.8 |
+| 1 | 17.90 | 21.34 | 1.19 | 6.0 |
+| 59 | 19.08 | 23.14 | 1.21 | 5.6 |
+
+- All eight decisions.txt are byte-identical to the runs without the change, as are A's seeds 2
+  and 3 against sig_A's.
+- System CPU falls to 0.3 s a sample, and cpu_s falls by 25 to 40% at the same load: A's seeds 2
+  and 3 took 25.2 and 22.3 s against sig_A's 33.8 and 37.4 s.
+- With that change, A would take about 21 to 23 s a sample here. Scaled from S's CI figures
+  without the change, that is about 19 to 29 s in CI. This was not run in CI, nor over 100
+  samples.
+
+### Not run
+
+- A over 100 samples with the thread-state change, and the cal bench with it (the same Session).
+- A without bypass (B) against its own halving; B was run only against A, as above.
+- reltol between 5e-4 and 1e-3; corners other than slow_cold and tt; mismatch seeds at tt.
+
+## The bench's setting S (runs of 01:20 to 02:33 UTC, 2026-12-22)
+
+The earlier record, as written then (the circuit of commit 8c18875; the bench had no TRIM_BYPASS or
+TRIM_KLU yet, and its cal-bench remark predates doc/numerics_cal.md).
 
 **Verdict.** The criterion holds at slow_cold, the corner of the trim bench's rows, for the codes
 and the residuals. It fails narrowly there for the offset before trim. It fails at tt.
@@ -35,7 +276,7 @@ and the residuals. It fails narrowly there for the offset before trim. It fails 
 
 The bench's settings were not changed.
 
-## Settings
+### Settings
 
 S is the bench's setting (benches/trim.py, its simulator settings block and `deck()`):
 
@@ -50,7 +291,7 @@ voltages move less than reltol's (and vntol's) bound, so halving reltol tightens
 abstol and vntol stay at ngspice's defaults on both sides. Removing bypass was not tried here.
 The bench's header records a separate check of bypass against none (seeds 1 and 2, 2026-12-21).
 
-## What was run
+### What was run
 
 - **S, the samples:** the run of all 100 samples at slow_cold made at 01:20-01:27 UTC on
   2026-12-22 (`signoff sim signoff/ambrez.toml trim --corner slow_cold`, folder
@@ -94,7 +335,7 @@ are the 14 with a residual of +-2.53 mV (brackets about 2.06..3.00 mV): seeds 45
 -2.061..-1.997 mV). Seeds 99, 40 and 1 have brackets of about 1.03..2.0 mV, which reach the stretch
 limit from inside. Time allowed S halved on the other 82 seeds as well, so all 100 were compared.
 
-## The bench's own figures, sample by sample (slow_cold)
+### The bench's own figures, sample by sample (slow_cold)
 
 The residual's bracket is 1 mV at the comparator's input, split where a +-3 or +-2 mV limit lies in
 it. The offset before trim is bracketed to 0.5 mV. A figure is its bracket's middle times the fitted
@@ -196,7 +437,7 @@ resolution times (1 + 1e-9) (meas/offset.py; tests/test_offset.py holds a bracke
 rounds a hair above the resolution); so the figures of CI's runs after that commit can differ
 from the table above by that one step in those 17 seeds.
 
-## The trip points themselves (1/32 mV brackets, scratch copy of the bench)
+### The trip points themselves (1/32 mV brackets, scratch copy of the bench)
 
 F is S and G is S halved. Both figures are trip points at the comparator's input (a times x). At
 1/32 mV the residual and the offset before trim are the same trip point whenever the code is 8, and
@@ -252,7 +493,7 @@ R gives the same figures as S and S halved: nominal 0.2413 / 0.2491, 39.02 / -33
 and 73, R and RH agree within 0.006 mV (offset before trim 9.821 / 9.826 and -4.141 / -4.135 mV;
 residuals 0.1129 / 0.1129 and 0.4663 / 0.4648 mV). R was not run against RH on the other seeds.
 
-## CPU a sample
+### CPU a sample
 
 cpu_s is the bench's own figure (user and system time of the bench and its ngspice). Every figure
 here comes from runs beside 5 to 8 others on 8 cores, which inflates CPU.
@@ -271,7 +512,7 @@ machine added up to 4 s here. It does not hold at S halved (about 1.5 times S). 
 R: 1.13 and 1.34 times S's reruns of seeds 45 and 74 beside the same load, and 1.15 times S in
 the 1/32 mV nominal runs (68 against 59 s).
 
-## Not run
+### Not run
 
 - The cal bench (benches/cal.py). It uses the same reltol, chgtol and ceiling at every corner,
   tt included. The tt result above suggests that its tt figures carry the same 0.2 mV; not
