@@ -186,8 +186,11 @@ repair made for each and the test or run that covers it now.
        Since: clkgen's three strongest drivers as its own fingered devices (797 instances, within
        the plan's 800), 1.25 us of reset in the dc deck, bypass in the trim bench; trtol 14, a
        5 ns ceiling and trapezoidal dc were tried and rejected by step-halving (doc/numerics.md).
-       CI on a clean clone of commit 9e7cdd6 still took 134 minutes: about 8.8 s a clock cycle
-       against the plan's 6 s (signoff/pending, ci_time).
+       CI on a clean clone of commit 9e7cdd6 still took 134 minutes on the machine of that run
+       (about 8.8 s a clock cycle). On this session's machine the same circuit costs 3.3 s a cycle
+       at tt and 3.7 s at fast_cold, and CI on a clean clone of commit a555c2e took 45 minutes
+       (the README's CPU section); a 2-core machine would need about 150 (signoff/pending,
+       ci_two_cores).
      - CI's log (each ``signoff run``'s time); the README's CPU table.
    * - FC-5
      - high
