@@ -19,10 +19,11 @@ code of an 8-level quantizer, one code a half period of the 10 MHz clock.
 | VREFP, VREFN | in | DAC references, 1.2 V and 0.6 V, through 10 ohm each |
 | VCMO, VCMI | in | OTA output and input common modes, 0.6 V and 0.4 V |
 | IBIAS | in | 10 uA into the IP's NMOS diode, from a high-impedance source |
-| CLK | in | 10 MHz clock of the calibration logic |
-| P1, P1D, P2, P2D | in | non-overlapping phases and their delayed copies (the architecture's phase table); samples at P1D's and P2D's falls |
+| CLK | in | 10 MHz clock of the calibration logic. It rises 75 ns into each period of the phases. |
+| P1, P1D, P2, P2D | in | high from 0 to 46 ns (P1), 1 to 47 ns (P1D), 50 to 96 ns (P2) and 51 to 97 ns (P2D) of each 100 ns period, with 0.2 ns edges, driven through 200 ohm. Samples are taken at P1D's and P2D's falls. The comparators decide in the 3 ns from P1D's (P2D's) fall to P2's (P1's) rise, so that gap must not be shorter. |
 | RST_N | in | active-low reset, held at least 10 us after VDD is in range; its release starts calibration |
 | DOUT[6:0] | out | thermometer code, new every half period (20 MS/s), valid from 5 ns after each sampling instant |
+| CAL_DONE | out | high once calibration has ended, 30 CLK cycles after RST_N's release. DOUT is valid from then on. |
 
 ## Operating conditions
 
